@@ -1,0 +1,67 @@
+cb booster loop gain with the choppers static
+.include ../spice/cb.spice
+.include ../spice/bridge.spice
+
+vdd vdd 0 {vdd}
+vbias vbias 0 {vdd}
+ibias vbias ib 0.5u
+vch ch 0 {vdd}
+vchb chb 0 0
+vchq chq 0 {vdd}
+vchqb chqb 0 0
+
+* bridge legs at ac ground through the drivers' on-resistance
+vleg leg 0 {vdd/2}
+rdp0 leg dp0 150
+rdp1 leg dp1 150
+rdp2 leg dp2 150
+rdn0 leg dn0 150
+rdn1 leg dn1 150
+rdn2 leg dn2 150
+xbridge dp0 dp1 dp2 dn0 dn1 dn2 inp inn 0 bridge
+
+* integrator capacitor, and a weak hold in the vc1 window
+cvc1 out vdd 80p
+vhold hold 0 0.55
+rhold hold out 1meg
+
+* each booster input closes its loop at dc through lp or ln and is driven in ac through cp or cn
+lp inp senp 1e6
+cp senp tp 1
+vtp tp 0 dc 0 ac 1
+ln inn senn 1e6
+cn senn tn 1
+vtn tn 0 dc 0 ac 0
+xdut vdd 0 inp inn senp senn ch chb chq chqb ib out cb_core
+
+.control
+save v(inp) v(inn) v(senp) v(senn)
+ac dec 20 1k 1g
+let loop = -v(inp) / v(senp)
+let loop_db = db(loop)
+let loop_ph = 180 / pi * cph(loop)
+meas ac ugf_p when loop_db = 0
+meas ac ph_p find loop_ph at = ugf_p
+meas ac a0_db_p find loop_db at = 1k
+let pm_p = 180 + ph_p
+let a0_p = 10 ^ (a0_db_p / 20)
+
+alter vtp acmag = 0
+alter vtn acmag = 1
+ac dec 20 1k 1g
+let loop = -v(inn) / v(senn)
+let loop_db = db(loop)
+let loop_ph = 180 / pi * cph(loop)
+meas ac ugf_n when loop_db = 0
+meas ac ph_n find loop_ph at = ugf_n
+meas ac a0_db_n find loop_db at = 1k
+let pm_n = 180 + ph_n
+let a0_n = 10 ^ (a0_db_n / 20)
+
+let pm_deg = ac1.pm_p * (ac1.pm_p le pm_n) + pm_n * (pm_n lt ac1.pm_p)
+let ugf_p = ac1.ugf_p
+let a0_p = ac1.a0_p
+let pm_p = ac1.pm_p
+print ugf_p a0_p pm_p ugf_n a0_n pm_n pm_deg
+.endc
+.end

@@ -1,0 +1,30 @@
+`timescale 1ns / 1ps
+
+// d_cosim maps a node list onto a vector from its left index, and Verilator
+// reorders scalar ports, so the wrapper has one ascending vector each way
+module counter_cosim (
+    input  logic [0:6]  in,
+    output logic [0:21] out
+);
+
+    logic [19:0] count;
+    logic        done, ovf;
+
+    counter counter (
+        .clk9   (in[0]),
+        .ref_clk(in[1]),
+        .en     (in[2]),
+        .tconv  ({in[6], in[5], in[4], in[3]}),
+        .count  (count),
+        .done   (done),
+        .ovf    (ovf)
+    );
+
+    always_comb begin
+        for (int bit_index = 0; bit_index < 20; bit_index++)
+            out[bit_index] = count[bit_index];
+        out[20] = done;
+        out[21] = ovf;
+    end
+
+endmodule

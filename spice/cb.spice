@@ -1,0 +1,94 @@
+.subckt cb vdd vss inp inn ch chb chq chqb ib out
+xcore vdd vss inp inn inp inn ch chb chq chqb ib out cb_core
+.ends cb
+
+* the booster inputs (senp, senn) have pins of their own so that the boost bench
+* can open the booster loops on this netlist; cb ties them to inp and inn
+.subckt cb_core vdd vss inp inn senp senn ch chb chq chqb ib out
+
+* bias diode, one 1 um finger, 0.1 V of degeneration at 0.5 uA
+xmd ib ib sd vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrd sd vss vss rhigh w=0.5u l=61.67u
+
+* sinks, eleven diode fingers each, since the threshold moves with finger width
+xmsp inp ib ssp vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+xrsp ssp vss vss rhigh w=0.5u l=5.52u
+xmsn inn ib ssn vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+xrsn ssn vss vss rhigh w=0.5u l=5.52u
+
+* booster reference, thirty fingers at a fifth of the diode's current, so that the bridge-side level
+* rises with temperature as the sinks' saturation voltage does
+xmnr vbr ib ref vss sg13_lv_nmos w=30u l=1u ng=30 as=6p ad=5.7p ps=44u pd=41.4u
+xrx ref vss vss rhigh w=0.5u l=679.34u
+xmpr vbr vbr vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* pmos bias, one mirror finger with its degeneration
+xmnb vbc ib snb vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrnb snb vss vss rhigh w=0.5u l=61.67u
+xrpb vdd spb vss rhigh w=0.5u l=61.67u
+xmpb vbp vbp spb vdd sg13_lv_pmos w=0.73u l=1.5u ng=1 as=0.2482p ad=0.2482p ps=2.14u pd=2.14u
+* sets the mirror's drain-source room, about 0.17 V at tt
+xrc vbp vbc vss rhigh w=0.5u l=148.14u
+
+* booster p, tail of one mirror finger
+xrtp vdd stp vss rhigh w=0.5u l=61.67u
+xmtp tp vbp stp vdd sg13_lv_pmos w=0.73u l=1.5u ng=1 as=0.2482p ad=0.2482p ps=2.14u pd=2.14u
+* pair sized for a source-gate drop above the cascode's gate-source drop
+xmip bop senp tp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* only the output side is loaded, so that the reference side never runs out of headroom
+xmrp vss ref tp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* load to vss for the largest drop, and so the gain, below the pair
+xrlp bop vss vss rhigh w=0.5u l=802.87u
+
+* booster n
+xrtn vdd stn vss rhigh w=0.5u l=61.67u
+xmtn tn vbp stn vdd sg13_lv_pmos w=0.73u l=1.5u ng=1 as=0.2482p ad=0.2482p ps=2.14u pd=2.14u
+xmin bon senn tn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrn vss ref tn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrln bon vss vss rhigh w=0.5u l=802.87u
+
+* gate chopper, long transmission gates because short switches are off at the cascode gate level at ss and 1.08 V
+xmgpa bop ch ga vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgpap bop chb ga vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgnb bon ch gb vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgnbp bon chb gb vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgpb bop chb gb vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgpbp bop ch gb vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgna bon chb ga vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgnap bon ch ga vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ch1, below 0.5 kohm at ss and 1.08 V, inside the booster loops
+xmcpa inp ch sa vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcnb inn ch sb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcpb inp chb sb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcna inn chb sa vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* boosted cascodes, wide and long for a gate level the boosters can reach at ss
+xmka dio ga sa vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmkb out gb sb vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* mirror, 1.5 um long so that its source-gate drop holds mirror and cascode in saturation at ff
+xrm1 vdd s1 vss rhigh w=0.5u l=5.52u
+xmp1 m1 dio s1 vdd sg13_lv_pmos w=8u l=1.5u ng=11 as=1.6291p ad=1.6291p ps=13.2073u pd=13.2073u
+xrm2 vdd s2 vss rhigh w=0.5u l=5.52u
+xmp2 m2 dio s2 vdd sg13_lv_pmos w=8u l=1.5u ng=11 as=1.6291p ad=1.6291p ps=13.2073u pd=13.2073u
+
+* ch2 swaps the mirror devices between the diode and the output, at a node high enough for short pmos switches
+xmq1x m1 chqb pa vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmq2o m2 chqb pb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmq1o m1 chq pb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmq2x m2 chq pa vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* mirror cascodes, wide for a low saturation voltage
+xmkx dio vbc pa vdd sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmko out vbc pb vdd sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* estimated wire loads
+cwire_inp inp vss 5f
+cwire_inn inn vss 5f
+cwire_ga ga vss 3f
+cwire_gb gb vss 3f
+cwire_dio dio vss 5f
+cwire_out out vss 5f
+
+.ends cb_core
