@@ -27,4 +27,17 @@ module counter_cosim (
         out[21] = ovf;
     end
 
+    // count log for the bench post: one line at the end of every done pulse,
+    // by which time the window's count has settled
+    integer log_file;
+
+    initial log_file = $fopen("counts.txt", "w");
+
+    always @(negedge done) begin
+        if (!$isunknown({count, ovf})) begin
+            $fwrite(log_file, "%0.3f %0d %0d\n", $realtime, count, ovf);
+            $fflush(log_file);
+        end
+    end
+
 endmodule

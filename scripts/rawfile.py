@@ -17,7 +17,7 @@ def read(path):
         raise RawFileError(f"{path}: no such raw file")
     data = path.read_bytes()
     plots, offset = {}, 0
-    while offset < len(data):
+    while data[offset:].strip():
         name, vectors, offset = _plot(path, data, offset)
         plots[name] = vectors
     if not plots:

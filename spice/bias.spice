@@ -8,6 +8,9 @@ xmn2c pg ng ns vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 xmn2d pg ng ns vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * about 230 kohm, rhigh keeps it to 90 um
 xrs ns vss vss rhigh w=0.5u l=84u
+* core nodes decoupled, so that the loop of the two mirrors cannot ring at 0.2 uA
+xcpg pg vdd cap_cmim w=10u l=10u
+xcng ng vss cap_cmim w=10u l=10u
 * long pmos mirror for matching at 0.2 uA
 xmp1 ng pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2 pg pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

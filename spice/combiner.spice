@@ -17,13 +17,13 @@ xg2 p2 p5 p8 g2 vdd vss combiner_nand3
 xor g0 g1 g2 clkn vdd vss combiner_nor3
 xout clkn clk9 vdd vss combiner_inv wn=0.5u wp=1u
 
-* dummy loads equal to the three flop clocks on taps 0, 1 and 8
-xload2 tap2 nc2 vdd vss combiner_inv wn=0.9u wp=1.8u
-xload3 tap3 nc3 vdd vss combiner_inv wn=0.9u wp=1.8u
-xload4 tap4 nc4 vdd vss combiner_inv wn=0.9u wp=1.8u
-xload5 tap5 nc5 vdd vss combiner_inv wn=0.9u wp=1.8u
-xload6 tap6 nc6 vdd vss combiner_inv wn=0.9u wp=1.8u
-xload7 tap7 nc7 vdd vss combiner_inv wn=0.9u wp=1.8u
+* dummy loads equal to the divider's clock buffer on taps 0, 1 and 8
+xload2 tap2 nc2 vdd vss combiner_inv wn=0.3u wp=0.6u
+xload3 tap3 nc3 vdd vss combiner_inv wn=0.3u wp=0.6u
+xload4 tap4 nc4 vdd vss combiner_inv wn=0.3u wp=0.6u
+xload5 tap5 nc5 vdd vss combiner_inv wn=0.3u wp=0.6u
+xload6 tap6 nc6 vdd vss combiner_inv wn=0.3u wp=0.6u
+xload7 tap7 nc7 vdd vss combiner_inv wn=0.3u wp=0.6u
 
 * estimated wire loads
 cwire_clk9 clk9 vss 5f

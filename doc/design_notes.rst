@@ -1,0 +1,80 @@
+Design notes
+============
+
+Each note records a failure met while designing, its cause and the fix. Figures name the run that
+made them.
+
+rsil in ngspice
+---------------
+
+A one-resistor deck run by ``signoff sim`` at tt showed that rsil keeps its temperature coefficient
+in ngspice (107 kohm at -40 C, 135 kohm at 27 C and 176 kohm at 125 C for a 10 mm strip, about
+3100 ppm/K) and that it makes thermal noise (0.351 pA/rtHz against 0.351 from 4kT/R). Its contact
+resistance and weff make a 0.5 um strip 10.03 mm long for 135 kohm, not the 9.6 mm that the sheet
+resistance alone gives.
+
+Bias start-up leaked into the core
+----------------------------------
+
+The first bias ran its core at 1.5 uA instead of 0.2 uA. The sense node of the start-up circuit sat
+at 0.34 V, because the pull-down copy of the core current was too small against its pull-up, and the
+start-up transistor, half on, added its current to the PMOS diode. The pull-down copy was made twice
+the core device and the start-up transistor long, which brought the core to 0.22 uA at tt.
+
+Parameter named ln
+------------------
+
+A gate subcircuit with a length parameter named ``ln`` failed to expand, because ngspice reads
+``ln`` as the natural logarithm. The length parameters are named ``lenn`` and ``lenp``.
+
+Divider size and simulation time
+--------------------------------
+
+The first divider had a clock and reset inverter in every flop, 164 MOS in all. PSP costs about
+10 us of CPU an evaluation here, and every MOS is evaluated at every iteration, so the divider alone
+would have set the pace of the whole-circuit run. A two-flop Johnson counter has no illegal state,
+so the resets were dropped and one clock buffer a tap is shared by the flops on that tap (112 MOS).
+This also leaves one inverter input on each of taps 0, 1 and 8, which the combiner matches with one
+dummy inverter on each other tap.
+
+d_cosim port order
+------------------
+
+ngspice's d_cosim maps the first node of a list onto the left index of the Verilog vector, so a
+wrapper declared ``[6:0]`` received the clock on its top bit and counted nothing. The wrapper's
+vectors are declared ascending, ``[0:6]`` and ``[0:21]``, so that node order and bit index agree.
+
+Operating point with the counter
+--------------------------------
+
+With the co-simulated counter and its bridges in the deck, the operating point of the whole circuit
+failed ('Transient op failed, timestep too small'); without them it converged after dynamic gmin
+stepping. The lock run therefore powers up from zero with ``uic``, and the bridge centre comes from
+a separate AC deck of the bridge and buffer alone. The supply and model runs have no co-simulated
+logic and keep their operating point and ``.ic``.
+
+Power-up through a supply resistance
+------------------------------------
+
+A 2 ohm, 100 pF supply network stopped the power-up with 'timestep too small' and 'trouble with node
+vdd' near 0.45 V of the ramp, and again after enable on a 100 ns ramp. Each block powered up alone,
+and the whole circuit powered up from an ideal source, so the benches drive vdd directly.
+
+Co-simulation and the time step
+-------------------------------
+
+ngspice cuts trtol to 1 once an XSPICE device is in the circuit, which tripled the time points of a
+gate chain (4378 against 1069 in 1 us). The lock run sets ``xtrtol=7``: the counter only counts
+edges, and the window boundaries are source breakpoints, so the analog step needs no extra care for
+the digital side.
+
+Gate chopper and booster headroom
+---------------------------------
+
+The first-cut buffer's boosters gain only 4.6 to 6.6, not about ten, because the pair's output cannot
+rise above its source less a saturation voltage, which caps the load drop at the cascode gate level.
+At ss_cold with VC1 at 0.71 V the mirror and its output cascode lose 10 to 23 mV of saturation, and
+at ff_hot the diode-side cascode loses 0.12 V, because the mirror's source-gate drop there is smaller
+than the mirror's and the cascode's saturation voltages together. At ff_hot with VC1 at 0.40 V the
+output-side NMOS cascode leaves saturation, since the bridge-side level rises to 0.34 V. These come
+from ``benches/cb_dc.sp``; they are open and go with the corner work.

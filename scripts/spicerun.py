@@ -1,0 +1,65 @@
+"""Runs ngspice decks for the command benches, on the header and cells that signoff hands over."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+    }
+
+
+def run(folder, name, body, minutes=30):
+    """Write folder/name.sp from body (which includes header and netlist itself), run it, return the log."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(body)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    problems = [line for line in log.splitlines()
+                if re.search(r"(?i)^\s*error|fatal|timestep too small|singular matrix|failed!", line)]
+    if done.returncode != 0 or problems:
+        raise SimulationError(f"{deck}: " + ("; ".join(problems[:3]) or f"ngspice exit {done.returncode}"))
+    return log
+
+
+def printed(log, name):
+    """The value of 'name = number' in an ngspice log, which must appear exactly once."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+    if len(found) != 1:
+        raise SimulationError(f"'{name}' printed {len(found)} times, not once")
+    return float(found[0])
+
+
+def tap_sources(frequency, vdd, taps=range(9), edge=100e-12, impedance=200):
+    """Ideal ring taps through a source impedance: tap k rises k/18 of a period after tap 0,
+    plus half a period for odd k, as in a nine-stage inverting ring with one edge."""
+    period = 1.0 / frequency
+    lines = []
+    for k in taps:
+        delay = (k / 18 + (0.5 if k % 2 else 0.0)) % 1.0 * period
+        lines.append(f"vtap{k} tapx{k} 0 pulse(0 {vdd} {delay:.6e} {edge:.3e} {edge:.3e} "
+                     f"{period / 2 - edge:.6e} {period:.6e})")
+        lines.append(f"rtap{k} tapx{k} tap{k} {impedance}")
+    return "\n".join(lines)
+
