@@ -3,10 +3,11 @@ TEMP ?= 27
 VDD ?= 1.2
 CONFIG := signoff/kitwienfll.toml
 IVERILOG ?= iverilog
+YOSYS ?= yosys
 
 .PHONY: all cosim counter lock noise test check clean
 
-all: cosim
+all: cosim counter
 
 cosim: build/counter_cosim.vvp
 
@@ -14,13 +15,20 @@ build/counter_cosim.vvp: rtl/counter.sv rtl/counter_cosim.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -s counter_cosim -o $@ $^
 
+# synthesis only; the routed counter is not built yet
+counter: build/counter/synth.json
+
+build/counter/synth.json: rtl/counter.sv
+	mkdir -p build/counter
+	$(YOSYS) -q -l build/counter/synth.log -p "read_slang $< --top counter; synth -top counter; stat; write_json $@"
+
 lock: cosim
 	scripts/run_corner.sh lock $(CORNER) $(TEMP) $(VDD)
 
 noise:
 	scripts/run_corner.sh noise tt $(TEMP) 1.2
 
-test:
+test: cosim
 	python3 -m pytest -q tests
 
 check: all test

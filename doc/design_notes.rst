@@ -78,3 +78,52 @@ at ff_hot the diode-side cascode loses 0.12 V, because the mirror's source-gate 
 than the mirror's and the cascode's saturation voltages together. At ff_hot with VC1 at 0.40 V the
 output-side NMOS cascode leaves saturation, since the bridge-side level rises to 0.34 V. These come
 from ``benches/cb_dc.sp``; they are open and go with the corner work.
+
+Ring reach at ss_cold
+---------------------
+
+The first ring topped out at 1.40 MHz at ss_cold and 1.08 V, short of the 1.63 MHz that lock needs
+there. The steered share came from the bias input, which does not grow with 1/R, so at ss_cold it
+added only 1.4 times the base current instead of 2.9 times. The pair's tail is now fed by a second
+device on the base current's rsil resistor, so that it scales with the base current
+(``benches/ring_range.sp``: 1.63 MHz at VC2 = 0.601 V at ss_cold 1.08 V).
+
+Tap buffers
+-----------
+
+Starved first stages in the tap buffers burned about 1.2 uA, because a starved stage has a gain of
+about two on the slow ring edge and left the output inverters near mid-rail. The first stage is a
+long-channel inverter instead.
+
+Mirrors of the bias input over corners
+--------------------------------------
+
+Narrow short mirrors of the bias input spread 7:1 over corners (a 0.3/0.3 um copy gave 10, 30 and
+70 nA), so the mid-window reference is fed from the tail bias.
+
+Open items of the ring
+----------------------
+
+``benches/ring_range.sp`` shows 2.88 uA at tt against the 2.5 uA budget and 4.6 uA at ss_cold and
+1.32 V. vmid moves from 0.415 V (ff_hot, 1.08 V) to 0.682 V (ss_cold, 1.32 V), so ff_hot locks only
+5 mV inside the bottom of the VC2 window. Both remain for the corner work.
+
+Whole-circuit run time and convergence
+--------------------------------------
+
+A 300 us run of the whole sensor (485 MOS) is far over the plan's 10 CPU-minutes at tt. PSP costs
+about 10 us of CPU an evaluation here and every device is evaluated at every iteration. Runs made
+while designing, by hand on this machine at tt, gave these figures.
+
+- With reltol 1e-4 and the default charge tolerance, the circuit ran at about 20 to 30 CPU-seconds
+  for each simulated microsecond once the ring was running, and the lock run through signoff
+  stopped with 'timestep too small' at node ``xdut.ibring`` after 59 us.
+- reltol 1e-3 was about 2.5 times faster but every such run stopped with 'timestep too small' between
+  7 and 32 us, at nodes of the bias, the ring's enable logic and the bias outputs. The bias and the
+  ring alone ran clean at reltol 1e-3; adding the divider, drivers and combiner brought the stop
+  back. itl4 of 30 and 100, abstol 1e-14, rshunt and plain capacitors in place of cap_cmim did not
+  remove it.
+- With reltol 1e-4, chgtol 1e-13 cut the bias and ring's time points in 40 us from 18818 to 5686
+  and their iterations from 115250 to 52554. With the divider, drivers and combiner added, chgtol
+  1e-12 ran 40 us clean (3395 time points, 49972 iterations) while chgtol 1e-13 stopped once at
+  10 us. The lock bench uses reltol 1e-4 with chgtol 1e-12.

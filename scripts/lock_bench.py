@@ -16,10 +16,10 @@ import spicerun  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "counter_cosim.vvp"
 RUN_S = 300e-6
-SUPPLY_RAMP_S = 1e-6
 ENABLE_S = 4.05e-6
 REF_PERIOD_S = 4e-6
 TCONV = 4
+RUN_MINUTES = 40
 REF_PERIODS = 16
 LOCK_BAND = 0.01
 TAIL_S = 40e-6
@@ -32,8 +32,9 @@ def deck(env, vdd):
         "whole sensor locking from enable",
         f".include {env['header']}", f".include {env['netlist']}",
         nearlock.top_cell(),
-        # an ideal supply: with a source resistance the power-up stops on 'timestep too small' at node vdd
-        f"vsup vdd 0 pwl(0 0 {SUPPLY_RAMP_S:.3e} {vdd})",
+        # an ideal supply at its level from the first step, every node starting from zero; a source
+        # resistance or a ramp stops the power-up on 'timestep too small'
+        f"vsup vdd 0 {vdd}",
         f"ven enx 0 pwl(0 0 {ENABLE_S:.4e} 0 {ENABLE_S + 1e-9:.4e} {vdd})",
         "ren enx en 1k",
         "xdut vdd 0 en clk9 kitwienfll",
@@ -53,9 +54,9 @@ def deck(env, vdd):
         ".save v(xdut.tap0) v(ref) v(done) v(en) i(vsup) v(xdut.vc1) v(xdut.vc2) v(xdut.ch) "
         "v(xdut.dp0) v(xdut.dp1) v(xdut.dp2)",
         # xspice devices cut trtol to 1 and triple the run; the counter only counts edges, so the
-        # analog timestep keeps its usual tolerance. reltol=1e-3 halves the run again and still
-        # places edges to well under 0.1 % of a ring period
-        ".option xtrtol=7 reltol=1e-3",
+        # analog timestep keeps its usual tolerance. chgtol=1e-12 cuts the time points of the
+        # bias and ring by three, which the sub-fF charge tolerance spent on weak-inversion nodes
+        ".option xtrtol=7 chgtol=1e-12",
         ".control", "set num_threads=1",
         # the operating point does not converge with the co-simulated counter, so the run powers up from zero
         f"tran 2n {RUN_S:.4e} 0 20n uic",
@@ -90,7 +91,7 @@ def main():
     link = folder / "counter.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(COSIM)
-    spicerun.run(folder, "lock", deck(env, vdd), minutes=100)
+    spicerun.run(folder, "lock", deck(env, vdd), minutes=RUN_MINUTES)
     return analyse(folder, vdd, f0)
 
 

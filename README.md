@@ -25,14 +25,40 @@ trim the specification asks for ±0.5 C from -40 to 125 C.
 ## Results
 
 <!-- results:begin -->
+| Row | Limit | Figure | Unit | Source | Where | Status |
+|---|---|---|---|---|---|---|
+| code_tt | at least 0.99 and at most 1.01 | none |  | | | not measured: no run |
+| code | at least 0.99 and at most 1.01 | none |  | | | not measured: no run |
+| lock_ratio | at least 0.99 and at most 1.01 | none |  | | | not measured: no run |
+| lock_time | at most 250 | none | us | | | not measured: no run |
+| supply | at least -0.25 and at most 0.25 | none | C | | | not measured: no run |
+| supply_mismatch | at least -0.25 and at most 0.25 | none | C | | | not measured: no run |
+| boost_pm | at least 55 | 86.8885 | deg | schematic | ss_cold (of ss_cold) | met |
+| fll_pm | at least 60 | none | deg | | | not measured: not built: the loop bench that feeds block gains into the linearised model does not exist yet |
+| model_agree | at most 0.2 | none | % | | | not measured: not built: the real-number SystemVerilog model and its bench do not exist yet |
+| resolution | at most 10 | 2.2069 | mK | schematic | ss_cold temp=27 (of ff_hot, ss_cold) | met |
+| resolution_stretch (stretch) | at most 3 | 2.2069 | mK | schematic | ss_cold temp=27 (of ff_hot, ss_cold) | met |
+| inaccuracy | at most 0.5 | none | C | | | not measured: not built: the trim bench and the model it runs do not exist yet |
+| inaccuracy_stretch (stretch) | at most 0.2 | none | C | | | not measured: no run |
+| power | at most 40 | none | uW | | | not measured: the counter is not routed yet, so the lock bench prints the transistors' supply power (supply_uw) but no power_uw with the routed counter's share |
+| start | at most 50 | none | us | | | not measured: no run |
+| logic_bench | at most 0 | none |  | | | not measured: not built: the self-checking bench around the model does not exist yet |
+| logic_reset | at most 0 | none |  | | | not measured: not built: the Icarus reset test does not exist yet |
+| flow_setup | at least 0 | none | ns | | | not measured: not built: the counter has not been through the stock OpenROAD flow yet |
+| flow_hold | at least 0 | none | ns | | | not measured: not built: the counter has not been through the stock OpenROAD flow yet |
+| flow_violations | at most 0 | none |  | | | not measured: not built: the counter has not been through the stock OpenROAD flow yet |
+
+Figures from the signoff runs left in build/signoff, collected on 2026-12-20 03:17 UTC at commit aab33a2 by scripts/results_table.py. The worst value over the corners run is shown.
 <!-- results:end -->
 
 ## Use
 
 `make lock CORNER=ss TEMP=-40 VDD=1.08` runs the whole sensor for 300 us at one corner and prints
 the lock time, the locked ring frequency over four times the bridge centre and the counter's code
-ratio. `make noise TEMP=27` prints the resolution estimate. `make check` builds everything, runs the
-tests and then `signoff run` on each configuration in signoff/.
+ratio. `make noise TEMP=27` prints the resolution estimate, which is an estimate from .noise with the
+choppers static. `make counter` synthesises the counter with Yosys; routing it through the stock
+OpenROAD flow is not built yet. `make check` builds everything, runs the tests and then
+`signoff run` on each configuration in signoff/.
 
 `signoff` is the project's sign-off command, installed on the machine. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
