@@ -62,7 +62,7 @@ def main():
     ring = 4 * f0
 
     # detector gain per unit frequency ratio, from the output 1% either side of the centre
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {
             "low": pool.submit(open_loop, env, folder, low, ring, "det_low"),
             "high": pool.submit(open_loop, env, folder, high, ring, "det_high"),

@@ -21,7 +21,7 @@ def run_end(env, folder, vdd, label):
     f0 = bridgeac.centres(env, folder, vdd, (env["temp"],), name=f"centre_{label}")[0]
     level, _ = nearlock.ring_search(env, folder, vdd, 4 * f0, f"search_{label}")
     name = f"closed_{label}"
-    spicerun.run(folder, name, nearlock.closed_loop_deck(env, vdd, level, name), minutes=35)
+    spicerun.run(folder, name, nearlock.closed_loop_deck(env, vdd, level, name), minutes=28)
     frequency, drift = nearlock.closed_loop_frequency(folder, name, vdd)
     return f0, level, frequency, drift
 
