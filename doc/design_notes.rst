@@ -121,9 +121,14 @@ while designing, by hand on this machine at tt, gave these figures.
 - reltol 1e-3 was about 2.5 times faster but every such run stopped with 'timestep too small' between
   7 and 32 us, at nodes of the bias, the ring's enable logic and the bias outputs. The bias and the
   ring alone ran clean at reltol 1e-3; adding the divider, drivers and combiner brought the stop
-  back. itl4 of 30 and 100, abstol 1e-14, rshunt and plain capacitors in place of cap_cmim did not
-  remove it.
+  back. itl4 of 30 and 100, abstol 1e-14, rshunt, plain capacitors in place of cap_cmim, leaving
+  out the bridge, and 150 fF of cap_cmim on both bias outputs did not remove it.
 - With reltol 1e-4, chgtol 1e-13 cut the bias and ring's time points in 40 us from 18818 to 5686
   and their iterations from 115250 to 52554. With the divider, drivers and combiner added, chgtol
   1e-12 ran 40 us clean (3395 time points, 49972 iterations) while chgtol 1e-13 stopped once at
   10 us. The lock bench uses reltol 1e-4 with chgtol 1e-12.
+
+The stops are repeatable: the lock run at tt stopped at 61.3446 us at node ``en`` both by hand and
+in the CI run, which also stopped at 7.98 us at ss_cold (node ``xdut.ibcb``) and at 29.7 us at ff_hot
+(node ``xdut.xbias.ng``). The nodes named are those of the bias, its outputs and the enable, but the
+bias and ring alone do not stop, so the cause is still open.

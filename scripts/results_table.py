@@ -1,4 +1,5 @@
-"""Writes the results table of README.md from the figures that the last signoff runs left in build/.
+"""Writes the results table of README.md from the figures that the last signoff runs left in build/,
+and, given the saved output of .ci/run as its argument, that run's wall time.
 
 It reads every build/signoff/*/spec/values.csv, judges each row against its limit in the locked
 limits file, and names the runs: their date, the commit and the corners. Rows without a figure say
@@ -60,7 +61,16 @@ def worst(row, values):
     return max(values, key=distance)
 
 
-def table():
+def wall_time(log):
+    """The closing line that .ci/run prints, from a saved log of it."""
+    import re
+    found = re.findall(r"(?m)^ci wall time: (\d+) s$", Path(log).read_text())
+    if len(found) != 1:
+        raise SystemExit(f"{log}: no single 'ci wall time' line")
+    return int(found[0])
+
+
+def table(ci_log=None):
     rows, found, reasons = limits(), figures(), pending()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
@@ -83,10 +93,15 @@ def table():
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines += ["", f"Figures from the signoff runs left in build/signoff, collected on {stamp} at commit "
                   f"{commit} by scripts/results_table.py. The worst value over the corners run is shown."]
+    if ci_log:
+        seconds = wall_time(ci_log)
+        lines.append(f"They come from one run of .ci/run on a fresh clone at that commit, which took {seconds} s "
+                     f"({seconds / 60:.0f} minutes) of wall time on 8 cores.")
     return "\n".join(lines)
 
 
 def main():
+    ci_log = sys.argv[1] if len(sys.argv) > 1 else None
     readme = ROOT / "README.md"
     text = readme.read_text()
     if BEGIN not in text or END not in text:
@@ -94,7 +109,7 @@ def main():
         return 1
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + table() + "\n" + END + tail)
+    readme.write_text(head + BEGIN + "\n" + table(ci_log) + "\n" + END + tail)
     return 0
 
 

@@ -24,31 +24,38 @@ trim the specification asks for ±0.5 C from -40 to 125 C.
 
 ## Results
 
+This is a first cut. The noise estimate and the booster loops meet their rows at every corner. The
+whole-circuit transient does not yet run through: at every corner it stops with 'timestep too small'
+before the loop could lock, so the conversion, lock, supply and start rows have no figure, and the
+open-loop detector shows a supply sensitivity about twelve times its limit. The design notes give
+the runs behind this, and signoff/pending gives every open row with its reason.
+
 <!-- results:begin -->
 | Row | Limit | Figure | Unit | Source | Where | Status |
 |---|---|---|---|---|---|---|
-| code_tt | at least 0.99 and at most 1.01 | none |  | | | not measured: no run |
-| code | at least 0.99 and at most 1.01 | none |  | | | not measured: no run |
-| lock_ratio | at least 0.99 and at most 1.01 | none |  | | | not measured: no run |
-| lock_time | at most 250 | none | us | | | not measured: no run |
-| supply | at least -0.25 and at most 0.25 | none | C | | | not measured: no run |
-| supply_mismatch | at least -0.25 and at most 0.25 | none | C | | | not measured: no run |
-| boost_pm | at least 55 | 86.8885 | deg | schematic | ss_cold (of ss_cold) | met |
+| code_tt | at least 0.99 and at most 1.01 | none |  | | | not measured: the whole-circuit 300 us run does not complete: at tt it stops with 'timestep too small' 61 us into the run, and each run is held to 30 minutes of CPU; see 'Whole-circuit run time and convergence' in the design notes |
+| code | at least 0.99 and at most 1.01 | none |  | | | not measured: the whole-circuit 300 us run does not complete: at tt it stops with 'timestep too small' 61 us into the run, and each run is held to 30 minutes of CPU |
+| lock_ratio | at least 0.99 and at most 1.01 | none |  | | | not measured: the whole-circuit 300 us run does not complete: at tt it stops with 'timestep too small' 61 us into the run, and each run is held to 30 minutes of CPU |
+| lock_time | at most 250 | none | us | | | not measured: the whole-circuit 300 us run does not complete: at tt it stops with 'timestep too small' 61 us into the run, and each run is held to 30 minutes of CPU |
+| supply | at least -0.25 and at most 0.25 | none | C | | | not measured: the closed-loop run started near lock at 1.08 V stops with 'timestep too small' 2.1 us in at tt, and the bench then waits for the 1.32 V run until its 32-minute limit; the open-loop detector alone already moves 2.92 C between 1.08 and 1.32 V at tt |
+| supply_mismatch | at least -0.25 and at most 0.25 | none | C | | | not measured: the open-loop detector moves 9068 ppm (2.92 C) between 1.08 and 1.32 V at tt without mismatch and 2.88 to 3.03 C in four mismatch samples, against 0.25 C; the other four samples stop on a singular-matrix warning at a bridge node; the buffer's supply sensitivity is not designed down yet |
+| boost_pm | at least 55 | 88.2801 | deg | schematic | tt (of ff_hot, ss_cold, tt) | met |
 | fll_pm | at least 60 | none | deg | | | not measured: not built: the loop bench that feeds block gains into the linearised model does not exist yet |
 | model_agree | at most 0.2 | none | % | | | not measured: not built: the real-number SystemVerilog model and its bench do not exist yet |
-| resolution | at most 10 | 2.2069 | mK | schematic | ss_cold temp=27 (of ff_hot, ss_cold) | met |
-| resolution_stretch (stretch) | at most 3 | 2.2069 | mK | schematic | ss_cold temp=27 (of ff_hot, ss_cold) | met |
+| resolution | at most 10 | 2.1194 | mK | schematic | tt temp=27 (of ff_hot, ss_cold, tt) | met |
+| resolution_stretch (stretch) | at most 3 | 2.1194 | mK | schematic | tt temp=27 (of ff_hot, ss_cold, tt) | met |
 | inaccuracy | at most 0.5 | none | C | | | not measured: not built: the trim bench and the model it runs do not exist yet |
 | inaccuracy_stretch (stretch) | at most 0.2 | none | C | | | not measured: no run |
 | power | at most 40 | none | uW | | | not measured: the counter is not routed yet, so the lock bench prints the transistors' supply power (supply_uw) but no power_uw with the routed counter's share |
-| start | at most 50 | none | us | | | not measured: no run |
+| start | at most 50 | none | us | | | not measured: the 1 ms supply ramp with enable tied high runs the ring for about 300 us and had not finished after 60 minutes at tt; each start run is held to 30 minutes of CPU |
 | logic_bench | at most 0 | none |  | | | not measured: not built: the self-checking bench around the model does not exist yet |
 | logic_reset | at most 0 | none |  | | | not measured: not built: the Icarus reset test does not exist yet |
 | flow_setup | at least 0 | none | ns | | | not measured: not built: the counter has not been through the stock OpenROAD flow yet |
 | flow_hold | at least 0 | none | ns | | | not measured: not built: the counter has not been through the stock OpenROAD flow yet |
 | flow_violations | at most 0 | none |  | | | not measured: not built: the counter has not been through the stock OpenROAD flow yet |
 
-Figures from the signoff runs left in build/signoff, collected on 2026-12-20 03:17 UTC at commit aab33a2 by scripts/results_table.py. The worst value over the corners run is shown.
+Figures from the signoff runs left in build/signoff, collected on 2026-12-20 04:10 UTC at commit 733d2cb by scripts/results_table.py. The worst value over the corners run is shown.
+They come from one run of .ci/run on a fresh clone at that commit, which took 2473 s (41 minutes) of wall time on 8 cores.
 <!-- results:end -->
 
 ## Use
