@@ -133,6 +133,6 @@ in the CI run, which also stopped at 7.98 us at ss_cold (node ``xdut.ibcb``) and
 (node ``xdut.xbias.ng``). The nodes named are those of the bias, its outputs and the enable, but the
 bias and ring alone do not stop, so the cause is still open. At reltol 1e-3, by hand at tt, the bias
 and ring with 4 fF capacitors on the taps ran 40 us clean, while the bias and ring with only the
-combiner on the taps stopped at 17.9 us, with only the divider at 8.1 us and with the divider,
+combiner on the taps stopped at 17.9 us, with the divider and combiner at 8.1 us and with the divider,
 drivers and bridge but no combiner at 27.1 us. The stops therefore come with real gate loads on the
 taps, which points at the ring's tap buffers or its starved stages rather than at the bias.
