@@ -85,8 +85,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spicerun.SimulationError, rawfile.RawFileError, OSError, ValueError) as error:
-        print(f"detector bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spicerun.guarded(main, "detector bench")

@@ -20,6 +20,8 @@ ENABLE_S = 4.05e-6
 REF_PERIOD_S = 4e-6
 TCONV = 4
 RUN_MINUTES = 30
+SAVED = ("v(xdut.tap0) v(ref) v(done) v(en) i(vsup) v(xdut.vc1) v(xdut.vc2) v(xdut.ch) "
+         "v(xdut.dp0) v(xdut.dp1) v(xdut.dp2)")
 REF_PERIODS = 16
 LOCK_BAND = 0.01
 TAIL_S = 40e-6
@@ -51,8 +53,7 @@ def deck(env, vdd):
         f".model toanalog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n)",
         "adone [ddone] [done] toanalog",
         "rdone done 0 1meg",
-        ".save v(xdut.tap0) v(ref) v(done) v(en) i(vsup) v(xdut.vc1) v(xdut.vc2) v(xdut.ch) "
-        "v(xdut.dp0) v(xdut.dp1) v(xdut.dp2)",
+        ".save " + SAVED,
         # xspice devices cut trtol to 1 and triple the run; the counter only counts edges, so the
         # analog timestep keeps its usual tolerance. chgtol=1e-12 cuts the time points of the
         # bias and ring by three, which the sub-fF charge tolerance spent on weak-inversion nodes
@@ -60,8 +61,7 @@ def deck(env, vdd):
         ".control", "set num_threads=1",
         # the operating point does not converge with the co-simulated counter, so the run powers up from zero
         f"tran 2n {RUN_S:.4e} 0 20n uic",
-        "write lock.raw v(xdut.tap0) v(ref) v(done) v(en) i(vsup) v(xdut.vc1) v(xdut.vc2) v(xdut.ch) "
-        "v(xdut.dp0) v(xdut.dp1) v(xdut.dp2)",
+        "write lock.raw " + SAVED,
         ".endc", ".end"]) + "\n"
 
 
@@ -148,8 +148,4 @@ def analyse(folder, vdd, f0):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spicerun.SimulationError, rawfile.RawFileError, KeyError, OSError) as error:
-        print(f"lock bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spicerun.guarded(main, "lock bench")

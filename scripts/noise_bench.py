@@ -85,7 +85,7 @@ def main():
                   "setplot const"]
     log = spicerun.run(folder, "noise_run", deck(env, "\n".join(steps)))
     values = [float(text) for text in
-              __import__("re").findall(r"(?m)^onoise_spectrum\s*=\s*([-+0-9.eE]+)", log)]
+              re.findall(r"(?m)^onoise_spectrum\s*=\s*([-+0-9.eE]+)", log)]
     if len(values) != len(HARMONICS):
         raise measure.MeasureError(f"expected {len(HARMONICS)} noise densities, found {len(values)}")
     densities = {k: (v / 1e6) ** 2 for k, v in zip(HARMONICS, values)}
@@ -100,8 +100,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spicerun.SimulationError, OSError, ValueError) as error:
-        print(f"noise bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spicerun.guarded(main, "noise bench")

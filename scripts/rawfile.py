@@ -1,6 +1,5 @@
 """ngspice raw files (binary or ASCII), read into numpy arrays."""
 
-import re
 from pathlib import Path
 
 import numpy as np

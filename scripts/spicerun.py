@@ -3,7 +3,11 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+import measure
+import rawfile
 
 
 class SimulationError(RuntimeError):
@@ -63,3 +67,12 @@ def tap_sources(frequency, vdd, taps=range(9), edge=100e-12, impedance=200):
         lines.append(f"rtap{k} tapx{k} tap{k} {impedance}")
     return "\n".join(lines)
 
+
+
+def guarded(main, label, *args):
+    """Run a bench's main; a failed measurement, simulation or file ends it with exit 1 and the reason."""
+    try:
+        main(*args)
+    except (measure.MeasureError, SimulationError, rawfile.RawFileError, KeyError, OSError, ValueError) as error:
+        print(f"{label} failed: {error}", file=sys.stderr)
+        sys.exit(1)

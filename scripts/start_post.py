@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import rawfile  # noqa: E402
+import spicerun  # noqa: E402
 
 BAND = 0.10
 RUNS = ("start_step", "start_ramp10", "start_ramp1000")
@@ -101,8 +102,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
-    except (measure.MeasureError, rawfile.RawFileError, KeyError) as error:
-        print(f"start post failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spicerun.guarded(main, "start post", os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))

@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bridgeac  # noqa: E402
 import measure  # noqa: E402
 import nearlock  # noqa: E402
-import rawfile  # noqa: E402
 import spicerun  # noqa: E402
 
 STEP_K = 5.0
@@ -53,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spicerun.SimulationError, rawfile.RawFileError, OSError, ValueError) as error:
-        print(f"supply bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spicerun.guarded(main, "supply bench")
