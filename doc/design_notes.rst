@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note records a failure met while designing, its cause and the fix. Figures name the run that
-made them.
+Each note records a failure met while designing, its cause and the fix. Unless a note says otherwise,
+its figures come from ``signoff sim`` runs and hand runs of ngspice on this machine on 2026-12-20, at
+commits up to 733d2cb, at the tt corner. Figures from the CI run name commit 733d2cb.
 
 rsil in ngspice
 ---------------
@@ -136,3 +137,27 @@ and ring with 4 fF capacitors on the taps ran 40 us clean, while the bias and ri
 combiner on the taps stopped at 17.9 us, with the divider and combiner at 8.1 us and with the divider,
 drivers and bridge but no combiner at 27.1 us. The stops therefore come with real gate loads on the
 taps, which points at the ring's tap buffers or its starved stages rather than at the bias.
+
+Detector supply sensitivity
+---------------------------
+
+The open-loop detector (``scripts/detector_bench.py``, nominal sample at tt) gives -3.8 nA at
+1.08 V and +7.0 nA at 1.32 V against a gain of 1.19 uA a unit ratio, 9068 ppm or 2.92 C between
+supply ends, twelve times the limit. The plan's supply budget (buffer input impedance, CH1
+resistance and turn-off, charge injection, driver resistance) has not yet been worked through the
+first-cut buffer, whose boosters gain only 4.6 to 6.6. Open, with the corner work.
+
+Singular matrix in mismatch samples
+-----------------------------------
+
+In the CI run at 733d2cb four of the eight mismatch samples of the detector stopped on ngspice's
+'singular matrix' warning at a bridge node (``xbr.xn``, ``xbr.sp`` or inside Rp). The measurement
+code treats that warning as a failed run rather than trust a result that ngspice patched with gmin.
+The bridge's middle nodes reach DC only through 270 kohm of rsil, which is the likely cause. Open.
+
+Start bench run time
+--------------------
+
+The 1 ms supply ramp with enable tied high runs the ring for about 300 us once ready rises, and at
+tt it had not finished after 60 minutes by hand; in the CI run every corner met the 30-minute limit.
+The ramp runs need the whole-circuit speed-up before the start row can be measured.
