@@ -27,7 +27,8 @@ trim the specification asks for ±0.5 C from -40 to 125 C.
 This is a first cut. The noise estimate and the booster loops meet their rows at every corner. The
 whole-circuit transient does not yet run through: at every corner it stops with 'timestep too small'
 before the loop could lock, so the conversion, lock, supply and start rows have no figure, and the
-open-loop detector shows a supply sensitivity about twelve times its limit. The design notes give
+open-loop detector shows a supply sensitivity about twelve times its limit (2.92 C, detector bench at
+tt, nominal sample, signoff sim at commit 733d2cb). The design notes give
 the runs behind this, and signoff/pending gives every open row with its reason.
 
 <!-- results:begin -->
