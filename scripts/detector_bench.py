@@ -34,6 +34,8 @@ def open_loop(env, folder, vdd, ring, name):
         "xcb vdd 0 bp bn ch chb chq chqb ib out cb",
         "vout out vc1 0",
         f"vvc1 vc1 0 {bridgeac.VC1}",
+        # newton iterates diverge at divider edges at a looser truncation tolerance
+        ".option trtol=1",
         ".control", "set num_threads=1",
         f"tran 1n {stop:.6e} 0 20n",
         f"write {name}.raw i(vout) v(ch)",

@@ -17,13 +17,8 @@ xg2 p2 p5 p8 g2 vdd vss combiner_nand3
 xor g0 g1 g2 clkn vdd vss combiner_nor3
 xout clkn clk9 vdd vss combiner_inv wn=0.5u wp=1u
 
-* dummy loads equal to the divider's clock buffer on taps 0, 1 and 8
-xload2 tap2 nc2 vdd vss combiner_inv wn=0.3u wp=0.6u
-xload3 tap3 nc3 vdd vss combiner_inv wn=0.3u wp=0.6u
-xload4 tap4 nc4 vdd vss combiner_inv wn=0.3u wp=0.6u
-xload5 tap5 nc5 vdd vss combiner_inv wn=0.3u wp=0.6u
-xload6 tap6 nc6 vdd vss combiner_inv wn=0.3u wp=0.6u
-xload7 tap7 nc7 vdd vss combiner_inv wn=0.3u wp=0.6u
+* taps 0, 1 and 8 also carry the divider's clock buffers; the legs and the chopper all take their
+* edges from those three, so the uneven load moves only the spacing of the clk9 pulses
 
 * estimated wire loads
 cwire_clk9 clk9 vss 5f

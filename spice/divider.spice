@@ -8,16 +8,15 @@ xb8a tap8 c8b vdd vss divider_inv wn=0.3u wp=0.6u
 xb8b c8b c8 vdd vss divider_inv wn=0.6u wp=1.2u
 
 * johnson divide-by-4 on tap 1; every state is legal, so no reset is needed
-xq0 q1b c1 c1b q0 vdd vss divider_dff
+xq0 legm c1 c1b q0 vdd vss divider_dff
 xq1 q0 c1 c1b q1 vdd vss divider_dff
-xq1b q1 q1b vdd vss divider_inv wn=0.3u wp=0.6u
-xq0b q0 q0b vdd vss divider_inv wn=0.3u wp=0.6u
+* q1 is q0 one tap-1 edge later, so its inverse is the -40 degree leg itself
+xq1b q1 legm vdd vss divider_inv wn=0.3u wp=0.6u
 
 * retiming, each output moves on the next rising edge of its own tap
 xchop q0 c0 c0b chop vdd vss divider_dff
-xlegm q0b c1 c1b legm vdd vss divider_dff
-xleg0 q1b c0 c0b leg0 vdd vss divider_dff
-xlegp q1b c8 c8b legp vdd vss divider_dff
+xleg0 legm c0 c0b leg0 vdd vss divider_dff
+xlegp legm c8 c8b legp vdd vss divider_dff
 
 * estimated wire loads
 cwire_c1 c1 vss 3f

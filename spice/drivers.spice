@@ -1,36 +1,32 @@
 .subckt drivers vdd vss chop legm leg0 legp dp0 dp1 dp2 dn0 dn1 dn2 ch chb chq chqb
-* bridge legs: two stages in phase, three stages in antiphase
+* bridge legs: two stages in phase, three in antiphase, the first stage shared
 * the last stage holds a leg below 150 ohm at ss_cold 1.08 V into 1.2 pF of Cs
-xdpa0 legm dpa0 vdd vss drivers_inv wn=0.5u wp=1u
-xdpb0 dpa0 dp0 vdd vss drivers_inv wn=4u wp=8u
-xdna0 legm dna0 vdd vss drivers_inv wn=0.5u wp=1u
-xdnb0 dna0 dnb0 vdd vss drivers_inv wn=1u wp=2u
+xda0 legm da0 vdd vss drivers_inv wn=0.5u wp=1u
+xdpb0 da0 dp0 vdd vss drivers_inv wn=4u wp=8u
+xdnb0 da0 dnb0 vdd vss drivers_inv wn=1u wp=2u
 xdnc0 dnb0 dn0 vdd vss drivers_inv wn=4u wp=8u
 
-xdpa1 leg0 dpa1 vdd vss drivers_inv wn=0.5u wp=1u
-xdpb1 dpa1 dp1 vdd vss drivers_inv wn=4u wp=8u
-xdna1 leg0 dna1 vdd vss drivers_inv wn=0.5u wp=1u
-xdnb1 dna1 dnb1 vdd vss drivers_inv wn=1u wp=2u
+xda1 leg0 da1 vdd vss drivers_inv wn=0.5u wp=1u
+xdpb1 da1 dp1 vdd vss drivers_inv wn=4u wp=8u
+xdnb1 da1 dnb1 vdd vss drivers_inv wn=1u wp=2u
 xdnc1 dnb1 dn1 vdd vss drivers_inv wn=4u wp=8u
 
-xdpa2 legp dpa2 vdd vss drivers_inv wn=0.5u wp=1u
-xdpb2 dpa2 dp2 vdd vss drivers_inv wn=4u wp=8u
-xdna2 legp dna2 vdd vss drivers_inv wn=0.5u wp=1u
-xdnb2 dna2 dnb2 vdd vss drivers_inv wn=1u wp=2u
+xda2 legp da2 vdd vss drivers_inv wn=0.5u wp=1u
+xdpb2 da2 dp2 vdd vss drivers_inv wn=4u wp=8u
+xdnb2 da2 dnb2 vdd vss drivers_inv wn=1u wp=2u
 xdnc2 dnb2 dn2 vdd vss drivers_inv wn=4u wp=8u
 
-* chopper clocks: 0.2 ns edges into the switch gates of the buffer
+* first chopper: ch is the inverted divider phase, so that a ring above 4 f0 pushes current into vc1
+* 0.2 ns edges into the switch gates of the buffer
 xcha chop cha vdd vss drivers_inv wn=0.5u wp=1u
-xchb cha ch vdd vss drivers_inv wn=2u wp=4u
-xchc chop chc vdd vss drivers_inv wn=0.5u wp=1u
-xchd chc chd vdd vss drivers_inv wn=1u wp=2u
-xche chd chb vdd vss drivers_inv wn=2u wp=4u
+xchb cha chb vdd vss drivers_inv wn=2u wp=4u
+xchd cha chd vdd vss drivers_inv wn=1u wp=2u
+xche chd ch vdd vss drivers_inv wn=2u wp=4u
 
 * second chopper, buffered apart from leg 0 so that its load cannot skew the leg
 xcqa leg0 cqa vdd vss drivers_inv wn=0.5u wp=1u
 xcqb cqa chq vdd vss drivers_inv wn=2u wp=4u
-xcqc leg0 cqc vdd vss drivers_inv wn=0.5u wp=1u
-xcqd cqc cqd vdd vss drivers_inv wn=1u wp=2u
+xcqd cqa cqd vdd vss drivers_inv wn=1u wp=2u
 xcqe cqd chqb vdd vss drivers_inv wn=2u wp=4u
 
 * estimated wire loads

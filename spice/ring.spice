@@ -63,16 +63,8 @@ xmpf vss gp vmid vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=
 
 * ring hold while en or ready is low
 * n0 is held high so that the rest of the ring settles, and the release on ready launches exactly one edge
+* its 0.1 fF of drain on a 75 fF node moves one stage delay by about 0.1 %, so the other nodes carry no dummy
 xmhold n0 run vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* dummy drains for an equal load on every node
-xmdum1 n1 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmdum2 n2 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmdum3 n3 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmdum4 n4 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmdum5 n5 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmdum6 n6 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmdum7 n7 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmdum8 n8 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ring stages
 * starvers 4x the bias diodes, switches short so that the stage delay is set by the starved current
