@@ -2,10 +2,11 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.2
 CONFIG := signoff/kitwienfll.toml
+LONG_CONFIG := benches/long.toml
 IVERILOG ?= iverilog
 YOSYS ?= yosys
 
-.PHONY: all cosim counter lock noise test check clean
+.PHONY: all cosim counter lock supply-loop noise test check clean
 
 all: cosim counter
 
@@ -22,8 +23,13 @@ build/counter/synth.json: rtl/counter.sv
 	mkdir -p build/counter
 	$(YOSYS) -q -l build/counter/synth.log -p "read_slang $< --top counter; synth -top counter; stat; write_json $@"
 
+# the specification's 300 us from enable; CI runs only until one window after lock
 lock: cosim
-	scripts/run_corner.sh lock $(CORNER) $(TEMP) $(VDD)
+	CONFIG=$(LONG_CONFIG) LOCK_RUN=full scripts/run_corner.sh lock $(CORNER) $(TEMP) $(VDD)
+
+# closed-loop runs started near lock at both supply ends, against the open-loop search
+supply-loop:
+	CONFIG=$(LONG_CONFIG) SUPPLY_LOOP=1 scripts/run_corner.sh supply $(CORNER) $(TEMP) $(VDD)
 
 noise:
 	scripts/run_corner.sh noise tt $(TEMP) 1.2

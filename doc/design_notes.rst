@@ -35,8 +35,8 @@ The first divider had a clock and reset inverter in every flop, 164 MOS in all. 
 10 us of CPU an evaluation here, and every MOS is evaluated at every iteration, so the divider alone
 would have set the pace of the whole-circuit run. A two-flop Johnson counter has no illegal state,
 so the resets were dropped and one clock buffer a tap is shared by the flops on that tap (112 MOS).
-This also leaves one inverter input on each of taps 0, 1 and 8, which the combiner matches with one
-dummy inverter on each other tap.
+The -40 degree leg is the inverse of the Johnson counter's second flop, which is the first flop's
+output one tap-1 edge later, so its own retiming flop was dropped too (94 MOS).
 
 d_cosim port order
 ------------------
@@ -65,9 +65,11 @@ Co-simulation and the time step
 -------------------------------
 
 ngspice cuts trtol to 1 once an XSPICE device is in the circuit, which tripled the time points of a
-gate chain (4378 against 1069 in 1 us). The lock run sets ``xtrtol=7``: the counter only counts
-edges, and the window boundaries are source breakpoints, so the analog step needs no extra care for
-the digital side.
+gate chain (4378 against 1069 in 1 us). The first-cut lock bench set ``xtrtol=7`` to undo that and
+``chgtol=1e-12`` to save time points. Both were wrong. chgtol of 1e-12 switches off truncation-error
+control on every device charge, so steps of 20 ns crossed ring edges and combiner stack nodes sat at
+1.71 V on a 1.08 V supply, and every figure from those runs is void (design review, fault 20). Neither
+option is set anywhere now, and every deck that switches the divider states ``.option trtol=1``.
 
 Gate chopper and booster headroom
 ---------------------------------
@@ -109,34 +111,21 @@ Open items of the ring
 1.32 V. vmid moves from 0.415 V (ff_hot, 1.08 V) to 0.682 V (ss_cold, 1.32 V), so ff_hot locks only
 5 mV inside the bottom of the VC2 window. Both remain for the corner work.
 
-Whole-circuit run time and convergence
---------------------------------------
+NaN iterates at divider edges
+-----------------------------
 
-A 300 us run of the whole sensor (485 MOS) is far over the plan's 10 CPU-minutes at tt. PSP costs
-about 10 us of CPU an evaluation here and every device is evaluated at every iteration. Runs made
-while designing, by hand on this machine at tt, gave these figures.
-
-- With reltol 1e-4 and the default charge tolerance, the circuit ran at about 20 to 30 CPU-seconds
-  for each simulated microsecond once the ring was running, and the lock run through signoff
-  stopped with 'timestep too small' at node ``xdut.ibring`` after 59 us.
-- reltol 1e-3 was about 2.5 times faster but every such run stopped with 'timestep too small' between
-  7 and 32 us, at nodes of the bias, the ring's enable logic and the bias outputs. The bias and the
-  ring alone ran clean at reltol 1e-3; adding the divider, drivers and combiner brought the stop
-  back. itl4 of 30 and 100, abstol 1e-14, rshunt, plain capacitors in place of cap_cmim, leaving
-  out the bridge, and 150 fF of cap_cmim on both bias outputs did not remove it.
-- With reltol 1e-4, chgtol 1e-13 cut the bias and ring's time points in 40 us from 18818 to 5686
-  and their iterations from 115250 to 52554. With the divider, drivers and combiner added, chgtol
-  1e-12 ran 40 us clean (3395 time points, 49972 iterations) while chgtol 1e-13 stopped once at
-  10 us. The lock bench uses reltol 1e-4 with chgtol 1e-12.
-
-The stops are repeatable: the lock run at tt stopped at 61.3446 us at node ``en`` both by hand and
-in the CI run, which also stopped at 7.98 us at ss_cold (node ``xdut.ibcb``) and at 29.7 us at ff_hot
-(node ``xdut.xbias.ng``). The nodes named are those of the bias, its outputs and the enable, but the
-bias and ring alone do not stop, so the cause is still open. At reltol 1e-3, by hand at tt, the bias
-and ring with 4 fF capacitors on the taps ran 40 us clean, while the bias and ring with only the
-combiner on the taps stopped at 17.9 us, with the divider and combiner at 8.1 us and with the divider,
-drivers and bridge but no combiner at 27.1 us. The stops therefore come with real gate loads on the
-taps, which points at the ring's tap buffers or its starved stages rather than at the bias.
+The first-cut whole-circuit runs stopped with 'timestep too small' (61.3 us at tt, 8.0 us at
+ss_cold, 29.7 us at ff_hot), and the nodes named in the messages (``en``, ``xdut.ibcb``,
+``xdut.xbias.ng``) were misleading. The design review (Review of the first cut, faults 21 and 30)
+traced the stop to a NaN iterate. ngspice evaluates OSDI devices at the previous Newton iterate and
+ignores its predictor, and PSP 103 has no voltage limiting, so once Newton diverges at a switching
+edge (iterates of 10^5 to 10^12 V inside the divider's flops) the next evaluation returns NaN and
+every retry at a smaller step starts from it. The node that ngspice names is only the first node in
+its list. Transmission-gate, clocked-inverter and NAND flops all stopped at trtol 3 and 7, and shunt
+capacitance did not help, while trtol 1 ran 80 us at ss_cold, 100 us at tt and 60 us at ff_hot
+clean in the review's runs. Every deck that switches the divider therefore keeps trtol 1, the open-loop
+detector deck too, and whole-circuit runs stay at reltol 1e-4, because at 1e-3 a tt run's divider
+stopped dividing and the loop ran away.
 
 Detector supply sensitivity
 ---------------------------

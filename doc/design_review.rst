@@ -5,8 +5,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
 read only the specification and the plan. They worked concrete cases through it (headroom, range,
 stability and start-up at the worst corner, the counter's sequences and the CPU time of the longest
 run) and reported only faults they could show. A second reading of the plan and specification
-added cases R1 and R2. The table gives each case, its severity, the fix and the test or run that
-covers it. A run named here that has not been made yet is marked so.
+added cases R1 and R2. The first cut was then reviewed by reading its netlists and by open-loop and
+block runs at the three corners, with the whole-circuit runs repeated one change at a time (cases 19
+to 32), and the revised plan was read once more against its changed sections (cases 33 to 37). The
+table gives each case, its severity, the fix and the test or run that covers it. A run named here
+that has not been made yet is marked so.
 
 .. list-table::
    :header-rows: 1

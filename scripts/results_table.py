@@ -1,24 +1,24 @@
-"""Writes the results table of README.md from the figures that the last signoff runs left in build/,
-and, given the saved output of .ci/run as its argument, that run's wall time.
+"""Writes the results table of README.md from the table that the last `signoff run` left in
+build/signoff/kitwienfll/spec/table.md, with each open row's reason from signoff/pending and, given
+the saved output of .ci/run as its argument, that run's wall time. The verdict of each row is
+signoff's own; this script only copies it."""
 
-It reads every build/signoff/*/spec/values.csv, judges each row against its limit in the locked
-limits file, and names the runs: their date, the commit and the corners. Rows without a figure say
-so, with their reason from signoff/pending."""
-
-import csv
 import datetime
+import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+TABLE = ROOT / "build" / "signoff" / "kitwienfll" / "spec" / "table.md"
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 
 
-def limits():
+def row_names():
+    """{about text: row name} from the locked limits."""
     data = tomllib.loads((ROOT / "signoff" / "kitwienfll.limits.toml").read_text())
-    return data["spec"]
+    return {row["about"]: row["name"] for row in data["spec"]}
 
 
 def pending():
@@ -30,40 +30,8 @@ def pending():
     return reasons
 
 
-def figures():
-    """{row: [(value, where, source, folder)]} from every run folder that has values."""
-    found = {}
-    for table in sorted(ROOT.glob("build/signoff/*/spec/values.csv")):
-        with table.open() as handle:
-            for entry in csv.DictReader(handle):
-                found.setdefault(entry["row"], []).append(
-                    (float(entry["value"]), entry["where"], entry["netlist"], table.parents[1].name))
-    return found
-
-
-def within(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-
-
-def bound(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts)
-
-
-def worst(row, values):
-    def distance(entry):
-        value = entry[0]
-        return max(row.get("min", value) - value, value - row.get("max", value))
-    return max(values, key=distance)
-
-
 def wall_time(log):
     """The closing line that .ci/run prints, from a saved log of it."""
-    import re
     found = re.findall(r"(?m)^ci wall time: (\d+) s$", Path(log).read_text())
     if len(found) != 1:
         raise SystemExit(f"{log}: no single 'ci wall time' line")
@@ -71,33 +39,32 @@ def wall_time(log):
 
 
 def table(ci_log=None):
-    rows, found, reasons = limits(), figures(), pending()
+    if not TABLE.is_file():
+        raise SystemExit(f"{TABLE} is missing: run signoff first")
+    names, reasons = row_names(), pending()
+    lines = TABLE.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("| Row |"):
+        raise SystemExit(f"{TABLE}: not a signoff results table")
+    out = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Open because |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise SystemExit(f"{TABLE}: unparsed line {line!r}")
+        name = names.get(cells[0])
+        if name is None:
+            raise SystemExit(f"{TABLE}: row {cells[0]!r} is not in the limits")
+        out.append("| " + " | ".join([name] + cells[1:] + [reasons.get(name, "")]) + " |")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    lines = ["| Row | Limit | Figure | Unit | Source | Where | Status |", "|---|---|---|---|---|---|---|"]
-    for row in rows:
-        name, unit = row["name"], row.get("unit", "")
-        kind = " (stretch)" if row.get("stretch") else ""
-        values = found.get(name)
-        if not values:
-            lines.append(f"| {name}{kind} | {bound(row)} | none | {unit} | | | not measured: {reasons.get(name, 'no run')} |")
-            continue
-        value, where, source, _ = worst(row, values)
-        met = all(within(row, entry[0]) for entry in values)
-        corners = sorted({entry[1].split()[0] for entry in values})
-        status = "met" if met else "unmet"
-        if not met and name in reasons:
-            status += f": {reasons[name]}"
-        lines.append(f"| {name}{kind} | {bound(row)} | {value:g} | {unit} | {source} | {where} "
-                     f"(of {', '.join(corners)}) | {status} |")
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines += ["", f"Figures from the signoff runs left in build/signoff, collected on {stamp} at commit "
-                  f"{commit} by scripts/results_table.py. The worst value over the corners run is shown."]
+    stamp = datetime.datetime.fromtimestamp(TABLE.stat().st_mtime, datetime.timezone.utc)
+    out += ["", f"Table of the `signoff run` that ended on {stamp:%Y-%m-%d %H:%M} UTC at commit {commit}, "
+                "copied by scripts/results_table.py with each open row's reason from signoff/pending."]
     if ci_log:
         seconds = wall_time(ci_log)
-        lines.append(f"They come from one run of .ci/run on a fresh clone at that commit, which took {seconds} s "
-                     f"({seconds / 60:.0f} minutes) of wall time on 8 cores.")
-    return "\n".join(lines)
+        out.append(f"That run was part of .ci/run on a fresh clone, which took {seconds} s "
+                   f"({seconds / 60:.0f} minutes) of wall time on 8 cores.")
+    return "\n".join(out)
 
 
 def main():

@@ -9,4 +9,4 @@ case "$process" in
     *) echo "unknown process corner $process (tt, ss or ff)" >&2; exit 2 ;;
 esac
 cd "$(dirname "$0")/.."
-exec signoff sim signoff/kitwienfll.toml "$bench" --corner "$corner" --at "temp=$temp" --at "vdd=$vdd"
+exec signoff sim "${CONFIG:-signoff/kitwienfll.toml}" "$bench" --corner "$corner" --at "temp=$temp" --at "vdd=$vdd"

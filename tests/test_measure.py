@@ -1,4 +1,5 @@
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -12,31 +13,39 @@ import lock_bench  # noqa: E402
 import measure  # noqa: E402
 import rawfile  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import make_cases  # noqa: E402
 
 
 @pytest.fixture(scope="module")
-def square():
-    return rawfile.vectors(CASES / "square.raw")
+def cases(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    return make_cases.make(tmp_path_factory.mktemp("cases"))
+
+
+@pytest.fixture(scope="module")
+def square(cases):
+    return rawfile.vectors(cases / "square.raw")
 
 
 # raw files
 
-def test_binary_and_ascii_agree(square):
-    ascii_waves = rawfile.vectors(CASES / "square_ascii.raw")
+def test_binary_and_ascii_agree(square, cases):
+    ascii_waves = rawfile.vectors(cases / "square_ascii.raw")
     assert set(square) == {"time", "v(sq)", "v(sn)"}
     assert np.allclose(square["time"], ascii_waves["time"], rtol=1e-5, atol=1e-15)
     assert np.allclose(square["v(sq)"], ascii_waves["v(sq)"], rtol=1e-5, atol=1e-9)
 
 
-def test_truncated_raw_fails():
+def test_truncated_raw_fails(cases):
     with pytest.raises(rawfile.RawFileError, match="truncated"):
-        rawfile.vectors(CASES / "square_truncated.raw")
+        rawfile.vectors(cases / "square_truncated.raw")
 
 
-def test_garbled_raw_fails():
+def test_garbled_raw_fails(cases):
     with pytest.raises(rawfile.RawFileError, match="No. Points"):
-        rawfile.vectors(CASES / "square_garbled.raw")
+        rawfile.vectors(cases / "square_garbled.raw")
 
 
 def test_missing_raw_fails(tmp_path):
@@ -44,9 +53,9 @@ def test_missing_raw_fails(tmp_path):
         rawfile.vectors(tmp_path / "absent.raw")
 
 
-def test_missing_plot_fails():
+def test_missing_plot_fails(cases):
     with pytest.raises(rawfile.RawFileError, match="AC Analysis"):
-        rawfile.vectors(CASES / "square.raw", plot="AC Analysis")
+        rawfile.vectors(cases / "square.raw", plot="AC Analysis")
 
 
 # edges and frequency, known answers from square.sp
@@ -185,3 +194,55 @@ def test_even_harmonic_is_refused():
 
 def test_conversion_bandwidth_of_32_ms():
     assert measure.conversion_bandwidth(32e-3) == pytest.approx(15.625)
+
+
+# legs against CH1
+
+def legs_after(chopper, offsets_us):
+    return [np.sort(np.concatenate([chopper + offset * 1e-6, chopper - 4e-6 + offset * 1e-6])) for offset in offsets_us]
+
+
+def test_leg_phases_known_answer():
+    chopper = np.arange(10e-6, 60e-6, 4e-6)
+    legs = legs_after(chopper, (5 / 9, 1.0, 13 / 9))
+    phases = lock_bench.leg_phases(chopper, legs, 4e-6)
+    assert phases == pytest.approx([50.0, 90.0, 130.0], abs=1e-6)
+    lock_bench.check_legs(phases)
+
+
+def test_legs_on_the_wrong_chopper_edge_fail():
+    chopper = np.arange(10e-6, 60e-6, 4e-6)
+    phases = lock_bench.leg_phases(chopper, legs_after(chopper, (23 / 9, 3.0, 31 / 9)), 4e-6)
+    assert phases == pytest.approx([230.0, 270.0, 310.0], abs=1e-6)
+    with pytest.raises(measure.MeasureError, match="not 50, 90 and 130"):
+        lock_bench.check_legs(phases)
+
+
+def test_swapped_legs_fail():
+    with pytest.raises(measure.MeasureError):
+        lock_bench.check_legs([130.0, 90.0, 50.0])
+
+
+def test_leg_phases_need_chopper_edges():
+    with pytest.raises(measure.MeasureError):
+        lock_bench.leg_phases(np.array([1e-6]), [np.array([2e-6])], 4e-6)
+
+
+# lock runs
+
+def test_each_corner_window_holds_230_counts():
+    clk9 = {"ss_cold": 14.7e6, "tt": 9.0e6, "ff_hot": 5.5e6}
+    for corner, hertz in clk9.items():
+        run = lock_bench.chosen_run(corner, "")
+        assert (1 << run.tconv) * run.ref_period_s * hertz >= 230
+
+
+def test_full_run_is_300_us():
+    assert lock_bench.chosen_run("tt", "full").stop_s == pytest.approx(300e-6)
+
+
+def test_unknown_corner_or_mode_fails():
+    with pytest.raises(measure.MeasureError):
+        lock_bench.chosen_run("nokit_corner", "")
+    with pytest.raises(measure.MeasureError):
+        lock_bench.chosen_run("tt", "short")

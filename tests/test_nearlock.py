@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -32,3 +33,44 @@ def test_top_cell_ends_with_its_own_ends():
     assert text.startswith(".subckt kitwienfll")
     assert text.rstrip().endswith(".ends kitwienfll")
     assert ".include" not in text
+
+
+# ring level search on a known ring curve
+
+def ring_curve(level):
+    return 1.0e6 * math.exp(-6.0 * (level - 0.56))
+
+
+def fake_frequencies(calls):
+    def frequencies(env, folder, vdd, levels, name):
+        calls.append(tuple(levels))
+        return [ring_curve(level) if level < 0.7 else None for level in levels]
+    return frequencies
+
+
+def test_ring_level_refines_the_coarse_levels(monkeypatch):
+    calls = []
+    monkeypatch.setattr(nearlock, "ring_frequencies", fake_frequencies(calls))
+    target = 0.97e6
+    level, pair = nearlock.ring_level({}, None, 1.2, target, "ring")
+    exact = 0.56 - math.log(0.97) / 6.0
+    assert level == pytest.approx(exact, abs=nearlock.LEVEL_TOLERANCE)
+    assert calls[0] == nearlock.SEARCH_LEVELS
+    assert 2 <= len(calls) <= 1 + nearlock.LEVEL_RUNS
+    (low, f_low), (high, f_high) = pair
+    assert high - low >= nearlock.PAIR_SPAN
+    assert f_low > target * 0.99 and f_high < target * 1.01
+    assert nearlock.level_for((low, high), (f_low, f_high), target) == pytest.approx(exact, abs=0.2e-3)
+
+
+def test_ring_level_fails_on_a_ring_that_speeds_up(monkeypatch):
+    monkeypatch.setattr(nearlock, "ring_frequencies",
+                        lambda env, folder, vdd, levels, name: [ring_curve(1.12 - level) for level in levels])
+    with pytest.raises(measure.MeasureError):
+        nearlock.ring_level({}, None, 1.2, 0.97e6, "ring")
+
+
+def test_ring_level_fails_when_the_ring_stops(monkeypatch):
+    monkeypatch.setattr(nearlock, "ring_frequencies", lambda env, folder, vdd, levels, name: [None] * len(levels))
+    with pytest.raises(measure.MeasureError, match="fewer than two"):
+        nearlock.ring_level({}, None, 1.2, 0.97e6, "ring")

@@ -1,0 +1,150 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import detector_bench  # noqa: E402
+import measure  # noqa: E402
+import openloop  # noqa: E402
+
+RING = """* cells
+.subckt ring vdd vss en ready vc2 ib vmid tap0 tap1
+xmib ib ib vss vss sg13_lv_nmos w=4u l=0.3u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmoff ib enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcib ib vss cap_cmim w=10u l=10u
+xmref vbp ib nref vss sg13_lv_nmos w=2.2u l=2u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
+.ends ring
+.subckt bias vdd vss en ready ibcb ibring
+.ends bias
+"""
+
+
+# secant search
+
+def test_secant_finds_the_zero_of_a_line_in_three_runs():
+    calls = []
+
+    def line(x):
+        calls.append(x)
+        return 1.2e3 * (x - 1.00314)
+
+    zero, history = openloop.secant(line, 0.995, 1.005, 1e-6, 5)
+    assert zero == pytest.approx(1.00314, abs=1e-9)
+    assert len(calls) == len(history) == 3
+    assert [x for x, _ in history] == calls
+
+
+def test_secant_on_a_curve_converges_within_its_tolerance():
+    def curve(x):
+        return math.exp(3 * (x - 0.5)) - 2
+
+    zero, history = openloop.secant(curve, 0.4, 0.6, 1e-9, 8)
+    assert zero == pytest.approx(0.5 + math.log(2) / 3, abs=1e-8)
+    assert len(history) <= 8
+
+
+def test_secant_runs_no_value_it_is_given():
+    calls = []
+
+    def line(x):
+        calls.append(x)
+        return 2.0 - x
+
+    zero, _ = openloop.secant(line, 0.0, 1.0, 1e-9, 2, y0=2.0, y1=1.0)
+    assert zero == pytest.approx(2.0)
+    assert calls == [2.0]
+
+
+def test_secant_that_does_not_converge_fails_within_its_runs():
+    calls = []
+
+    def no_zero(x):
+        calls.append(x)
+        return 1.0 + (x - 0.3) ** 2
+
+    with pytest.raises(measure.MeasureError, match="did not converge within 6 runs"):
+        openloop.secant(no_zero, 0.0, 1.0, 1e-6, 6)
+    assert len(calls) == 6
+
+
+def test_secant_fails_on_a_flat_pair():
+    with pytest.raises(measure.MeasureError, match="flat"):
+        openloop.secant(lambda x: 3.0, 0.0, 1.0, 1e-6, 5)
+
+
+def test_secant_fails_on_a_step_out_of_bounds():
+    with pytest.raises(measure.MeasureError, match="leaves"):
+        openloop.secant(lambda x: x - 5.0, 0.99, 1.01, 1e-6, 5, bounds=(0.9, 1.1))
+
+
+def test_secant_fails_on_a_value_that_is_not_finite():
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        openloop.secant(lambda x: float("nan"), 0.0, 1.0, 1e-6, 5)
+
+
+# averages over chopper periods
+
+def test_period_means_of_a_known_signal():
+    time = np.linspace(0, 4e-6, 4001)
+    current = 2e-9 + 1e-6 * np.sin(2 * np.pi * time / 1e-6) + np.where(time < 2e-6, 5e-9, 0.0)
+    means = openloop.period_means(time, current, np.array([0.25e-6, 1.25e-6, 2.25e-6, 3.25e-6]))
+    assert means[1] == pytest.approx(2e-9 + 3.75e-9, abs=5e-12)
+    assert means[2] == pytest.approx(2e-9, abs=5e-12)
+    assert means[0] == pytest.approx(7e-9, abs=5e-12)
+
+
+def test_period_means_refuse_edges_outside_the_run():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        openloop.period_means(time, np.zeros_like(time), np.array([0.5e-6, 2e-6]))
+    with pytest.raises(measure.MeasureError):
+        openloop.period_means(time, np.zeros_like(time), np.array([0.5e-6]))
+    with pytest.raises(measure.MeasureError):
+        openloop.period_means(time, np.zeros(5), np.array([0.1e-6, 0.5e-6]))
+
+
+# bias cell and its load
+
+def test_ring_bias_load_copies_the_diode_alone():
+    load = openloop.ring_bias_load(RING)
+    assert load.split("\n") == [
+        "xmib_load ibring ibring 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"]
+
+
+def test_ring_bias_load_fails_without_a_diode_or_a_ring():
+    with pytest.raises(measure.MeasureError, match="no diode"):
+        openloop.ring_bias_load(RING.replace("xmib ib ib", "xmib ib vbp"))
+    with pytest.raises(measure.MeasureError, match="no subcircuit ring"):
+        openloop.ring_bias_load(RING.replace(".subckt ring", ".subckt rung"))
+    with pytest.raises(measure.MeasureError, match="does not sit on vss"):
+        openloop.ring_bias_load(RING.replace("xmib ib ib vss vss", "xmib ib ib deg vss"))
+
+
+def test_bias_lines_need_the_bias_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(RING)
+    lines = openloop.bias_lines(netlist).split("\n")
+    assert lines[0] == "xbias vdd 0 vdd ready ibcb ibring bias"
+    assert lines[-1] == "vib ibcb ib 0"
+    netlist.write_text(RING.replace(".subckt bias", ".subckt bios"))
+    with pytest.raises(measure.MeasureError, match="no bias cell"):
+        openloop.bias_lines(netlist)
+
+
+# detector zero from a fast and a slow ring
+
+def test_zero_ratio_from_a_fast_and_a_slow_run():
+    assert detector_bench.zero_ratio(1.0e-9, -10.8e-9) == pytest.approx(0.99 + 0.02 * 10.8 / 11.8)
+    assert detector_bench.zero_ratio(-10.8e-9, 1.0e-9) == pytest.approx(0.99 + 0.02 * 1.0 / 11.8)
+    assert detector_bench.zero_ratio(6e-9, -6e-9) == pytest.approx(1.0)
+
+
+def test_zero_ratio_fails_without_gain():
+    with pytest.raises(measure.MeasureError):
+        detector_bench.zero_ratio(2e-9, 2e-9)
