@@ -1,10 +1,14 @@
 cb booster loop gain with the choppers static
+.include ../spice/bias.spice
 .include ../spice/cb.spice
 .include ../spice/bridge.spice
 
 vdd vdd 0 {vdd}
-vbias vbias 0 {vdd}
-ibias vbias ib 0.5u
+
+* bias from the bias cell, its ring output into a copy of the ring's input diode
+xbias vdd 0 vdd ready ibcb ibring bias
+vib ibcb ib 0
+xmring ibring ibring 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vch ch 0 {vdd}
 vchb chb 0 0
 vchq chq 0 {vdd}
@@ -35,6 +39,10 @@ vtn tn 0 dc 0 ac 0
 xdut vdd 0 inp inn senp senn ch chb chq chqb ib out cb_core
 
 .control
+save i(vib)
+op
+let ib_ua = i(vib) * 1e6
+
 save v(inp) v(inn) v(senp) v(senn)
 ac dec 20 1k 1g
 let loop = -v(inp) / v(senp)
@@ -62,6 +70,7 @@ let pm_deg = ac1.pm_p * (ac1.pm_p le pm_n) + pm_n * (pm_n lt ac1.pm_p)
 let ugf_p = ac1.ugf_p
 let a0_p = ac1.a0_p
 let pm_p = ac1.pm_p
-print ugf_p a0_p pm_p ugf_n a0_n pm_n pm_deg
+let ib_ua = op1.ib_ua
+print ib_ua ugf_p a0_p pm_p ugf_n a0_n pm_n pm_deg
 .endc
 .end

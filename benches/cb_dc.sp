@@ -1,23 +1,37 @@
 cb operating point at the bridge's peak current
+.include ../spice/bias.spice
 .include ../spice/cb.spice
 
 vdd vdd 0 {vdd}
-vbias vbias 0 {vdd}
-ibias vbias ib 0.5u
+
+* bias from the bias cell, its ring output into a copy of the ring's input diode
+xbias vdd 0 vdd ready ibcb ibring bias
+vib ibcb ib 0
+xmring ibring ibring 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vch ch 0 {vdd}
 vchb chb 0 0
 vchq chq 0 {vdd}
 vchqb chqb 0 0
-vout out 0 0.55
+* the vc1 window follows the supply: 0.40 to 0.71 V at 1.08 V, 0.45 to 0.75 V at 1.32 V
+vout out 0 {0.555 + (vdd - 1.08) * 0.045 / 0.24}
 ip 0 inp 0
 in 0 inn 0
-xdut vdd 0 inp inn ch chb chq chqb ib out cb
+vcell vdd vcell 0
+xdut vcell 0 inp inn ch chb chq chqb ib out cb
 
 .control
-* cell supply with no bridge current
-save i(vdd) v(inp) v(xdut.xcore.sa) @n.xdut.xcore.xmka.nsg13_lv_nmos[ids]
+* cell supply with no bridge current, vc1 at mid-window
+save i(vcell) i(vib) v(vdd) v(inp) v(xdut.xcore.sa) v(xdut.xcore.dio) @n.xdut.xcore.xmka.nsg13_lv_nmos[ids]
 op
-let idd_ua = -i(vdd) * 1e6
+let idd_ua = i(vcell) * 1e6
+let ib_ua = i(vib) * 1e6
+let vdio = v(xdut.xcore.dio)
+let vc1_low = 0.40 + (v(vdd) - 1.08) * 0.05 / 0.24
+let vc1_high = 0.71 + (v(vdd) - 1.08) * 0.04 / 0.24
+let vc1_span = vc1_high - vc1_low
+set vc1_low = $&vc1_low
+set vc1_high = $&vc1_high
+set vc1_span = $&vc1_span
 let ron_ch1 = (v(xdut.xcore.sa) - v(inp)) / @n.xdut.xcore.xmka.nsg13_lv_nmos[ids]
 
 * each input at both bridge peaks, vc1 at both window ends
@@ -32,7 +46,7 @@ save @n.xdut.xcore.xmkx.nsg13_lv_pmos[vds] @n.xdut.xcore.xmkx.nsg13_lv_pmos[vdss
 save @n.xdut.xcore.xmko.nsg13_lv_pmos[vds] @n.xdut.xcore.xmko.nsg13_lv_pmos[vdss]
 save @n.xdut.xcore.xmip.nsg13_lv_pmos[vds] @n.xdut.xcore.xmip.nsg13_lv_pmos[vdss]
 save @n.xdut.xcore.xmin.nsg13_lv_pmos[vds] @n.xdut.xcore.xmin.nsg13_lv_pmos[vdss]
-dc ip -2u 2u 4u vout 0.40 0.71 0.31
+dc ip -2u 2u 4u vout $vc1_low $vc1_high $vc1_span
 let sink_p_1 = vecmin(@n.xdut.xcore.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmsp.nsg13_lv_nmos[vdss])
 let sink_n_1 = vecmin(@n.xdut.xcore.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmsn.nsg13_lv_nmos[vdss])
 let casc_a_1 = vecmin(@n.xdut.xcore.xmka.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmka.nsg13_lv_nmos[vdss])
@@ -48,7 +62,7 @@ let dio_1 = vecmin(v(xdut.xcore.dio))
 let inp_lo_1 = vecmin(v(inp))
 let inn_lo_1 = vecmin(v(inn))
 
-dc in -2u 2u 4u vout 0.40 0.71 0.31
+dc in -2u 2u 4u vout $vc1_low $vc1_high $vc1_span
 let sink_p_2 = vecmin(@n.xdut.xcore.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmsp.nsg13_lv_nmos[vdss])
 let sink_n_2 = vecmin(@n.xdut.xcore.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmsn.nsg13_lv_nmos[vdss])
 let casc_a_2 = vecmin(@n.xdut.xcore.xmka.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmka.nsg13_lv_nmos[vdss])
@@ -79,9 +93,13 @@ let vbridge_max = dc1.bridge_1 * (dc1.bridge_1 ge bridge_2) + bridge_2 * (bridge
 let vbridge_min = dc1.inp_lo_1 * (dc1.inp_lo_1 le inn_lo_2) + inn_lo_2 * (inn_lo_2 lt dc1.inp_lo_1)
 let vdio_min = dc1.dio_1 * (dc1.dio_1 le dio_2) + dio_2 * (dio_2 lt dc1.dio_1)
 let idd_ua = op1.idd_ua
+let ib_ua = op1.ib_ua
+let vdio = op1.vdio
 let ron_ch1 = op1.ron_ch1
+let vc1_low = op1.vc1_low
+let vc1_high = op1.vc1_high
 print vbridge_max vbridge_min vdio_min
 print sat_sink_p sat_sink_n sat_casc_a sat_casc_b sat_mir_1 sat_mir_2 sat_pcas_x sat_pcas_o sat_boost_p sat_boost_n
-print idd_ua ron_ch1
+print idd_ua ib_ua vdio ron_ch1 vc1_low vc1_high
 .endc
 .end

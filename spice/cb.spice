@@ -6,46 +6,60 @@ xcore vdd vss inp inn inp inn ch chb chq chqb ib out cb_core
 * can open the booster loops on this netlist; cb ties them to inp and inn
 .subckt cb_core vdd vss inp inn senp senn ch chb chq chqb ib out
 
-* bias diode, one 1 um finger, 0.1 V of degeneration at 0.5 uA
+* bias diode, one 1 um finger
+* 25 mV of degeneration at 0.5 uA, because the drop grows with the bias cell's current and takes headroom at ff_hot
 xmd ib ib sd vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrd sd vss vss rhigh w=0.5u l=61.67u
+xrd sd vss vss rhigh w=0.5u l=15.42u
 
 * sinks, eleven diode fingers each, since the threshold moves with finger width
 xmsp inp ib ssp vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
-xrsp ssp vss vss rhigh w=0.5u l=5.52u
+xrsp ssp vss vss rhigh w=0.5u l=1.38u
 xmsn inn ib ssn vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
-xrsn ssn vss vss rhigh w=0.5u l=5.52u
+xrsn ssn vss vss rhigh w=0.5u l=1.38u
 
 * booster reference, thirty fingers at a fifth of the diode's current, so that the bridge-side level
 * rises with temperature as the sinks' saturation voltage does
-xmnr vbr ib ref vss sg13_lv_nmos w=30u l=1u ng=30 as=6p ad=5.7p ps=44u pd=41.4u
+* long, because its threshold then falls less from ss_cold to ff_hot and the level rises less
+xmnr vbr ib ref vss sg13_lv_nmos w=30u l=20u ng=30 as=6p ad=5.7p ps=44u pd=41.4u
 xrx ref vss vss rhigh w=0.5u l=679.34u
 xmpr vbr vbr vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* pmos bias, one mirror finger with its degeneration
+* booster tail bias, one mirror finger with its degeneration
+xmnv vbp ib snv vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrnv snv vss vss rhigh w=0.5u l=15.42u
+xrpb vdd spb vss rhigh w=0.5u l=15.42u
+xmpb vbp vbp spb vdd sg13_lv_pmos w=0.73u l=1.25u ng=1 as=0.2482p ad=0.2482p ps=2.14u pd=2.14u
+
+* mirror cascode bias
+* a narrow diode near the mirror's length, so that the mirror's drain-source room follows its saturation
+* voltage over corners, where a resistor drop grew 2.5 times from ss_cold to ff_hot with the bias current
 xmnb vbc ib snb vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrnb snb vss vss rhigh w=0.5u l=61.67u
-xrpb vdd spb vss rhigh w=0.5u l=61.67u
-xmpb vbp vbp spb vdd sg13_lv_pmos w=0.73u l=1.5u ng=1 as=0.2482p ad=0.2482p ps=2.14u pd=2.14u
-* sets the mirror's drain-source room, about 0.17 V at tt
-xrc vbp vbc vss rhigh w=0.5u l=148.14u
+xrnb snb vss vss rhigh w=0.5u l=15.42u
+xrpc vdd spc vss rhigh w=0.5u l=15.42u
+xmpc vbc vbc spc vdd sg13_lv_pmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * booster p, tail of one mirror finger
-xrtp vdd stp vss rhigh w=0.5u l=61.67u
-xmtp tp vbp stp vdd sg13_lv_pmos w=0.73u l=1.5u ng=1 as=0.2482p ad=0.2482p ps=2.14u pd=2.14u
+xrtp vdd stp vss rhigh w=0.5u l=15.42u
+xmtp tp vbp stp vdd sg13_lv_pmos w=0.73u l=1.25u ng=1 as=0.2482p ad=0.2482p ps=2.14u pd=2.14u
 * pair sized for a source-gate drop above the cascode's gate-source drop
 xmip bop senp tp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * only the output side is loaded, so that the reference side never runs out of headroom
 xmrp vss ref tp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * load to vss for the largest drop, and so the gain, below the pair
-xrlp bop vss vss rhigh w=0.5u l=802.87u
+* part of the load is a copy of the bias current, so that the pair stays near balance while the tail
+* grows from ss_cold to ff_hot. With the resistor alone the pair's offset lifted the bridge side 85 mV at ff_hot.
+xrlp bop vss vss rhigh w=0.5u l=1600u
+xmlp bop ib slp vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrslp slp vss vss rhigh w=0.5u l=61.67u
 
 * booster n
-xrtn vdd stn vss rhigh w=0.5u l=61.67u
-xmtn tn vbp stn vdd sg13_lv_pmos w=0.73u l=1.5u ng=1 as=0.2482p ad=0.2482p ps=2.14u pd=2.14u
+xrtn vdd stn vss rhigh w=0.5u l=15.42u
+xmtn tn vbp stn vdd sg13_lv_pmos w=0.73u l=1.25u ng=1 as=0.2482p ad=0.2482p ps=2.14u pd=2.14u
 xmin bon senn tn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrn vss ref tn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrln bon vss vss rhigh w=0.5u l=802.87u
+xrln bon vss vss rhigh w=0.5u l=1600u
+xmln bon ib sln vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrsln sln vss vss rhigh w=0.5u l=61.67u
 
 * gate chopper, long transmission gates because short switches are off at the cascode gate level at ss and 1.08 V
 xmgpa bop ch ga vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -67,11 +81,12 @@ xmcna inn chb sa vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u p
 xmka dio ga sa vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmkb out gb sb vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
-* mirror, 1.5 um long so that its source-gate drop holds mirror and cascode in saturation at ff
-xrm1 vdd s1 vss rhigh w=0.5u l=5.52u
-xmp1 m1 dio s1 vdd sg13_lv_pmos w=8u l=1.5u ng=11 as=1.6291p ad=1.6291p ps=13.2073u pd=13.2073u
-xrm2 vdd s2 vss rhigh w=0.5u l=5.52u
-xmp2 m2 dio s2 vdd sg13_lv_pmos w=8u l=1.5u ng=11 as=1.6291p ad=1.6291p ps=13.2073u pd=13.2073u
+* mirror, 1.25 um long, a source-gate drop that holds mirror and cascode in saturation at ff
+* light degeneration, about 45 mV at ff_hot, to leave the output cascode room at the top of the vc1 window
+xrm1 vdd s1 vss rhigh w=0.5u l=1.38u
+xmp1 m1 dio s1 vdd sg13_lv_pmos w=8u l=1.25u ng=11 as=1.6291p ad=1.6291p ps=13.2073u pd=13.2073u
+xrm2 vdd s2 vss rhigh w=0.5u l=1.38u
+xmp2 m2 dio s2 vdd sg13_lv_pmos w=8u l=1.25u ng=11 as=1.6291p ad=1.6291p ps=13.2073u pd=13.2073u
 
 * ch2 swaps the mirror devices between the diode and the output, at a node high enough for short pmos switches
 xmq1x m1 chqb pa vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
