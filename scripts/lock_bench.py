@@ -196,9 +196,11 @@ def analyse(folder, vdd, f0, run):
     supply_a = -np.trapezoid(waves["i(vsup)"][tail], time[tail]) / (time[tail][-1] - time[tail][0])
 
     print(f"f0_khz = {f0 * 1e-3:.4f}")
-    print(f"lock_us = {lock_s * 1e6:.2f}")
-    if not locked:
-        print("note: the ring is still outside the 1% band at the end of the run")
+    # an unlocked run prints no lock time, so that the row cannot pass on the run's length
+    if locked:
+        print(f"lock_us = {lock_s * 1e6:.2f}")
+    else:
+        print("note: the ring is still outside the 1% band at the end of the run, so no lock time is printed")
     print(f"ratio = {locked_frequency / target:.5f}")
     print(f"code = {code}")
     print(f"ovf = {overflow}")

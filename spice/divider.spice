@@ -14,8 +14,10 @@ xq1 q0 c1 c1b q1 vdd vss divider_dff
 xq1b q1 legm vdd vss divider_inv wn=0.3u wp=0.6u
 
 * retiming, each output moves on the next rising edge of its own tap
-xchop q0 c0 c0b chop vdd vss divider_dff
-xleg0 legm c0 c0b leg0 vdd vss divider_dff
+* q0 and q1 move 1/18 of a ring period after tap 0 falls, so latches open on tap 0 serve as its flops
+xchop q0 c0 c0b chopb vdd vss divider_latchn
+xchopi chopb chop vdd vss divider_inv wn=0.3u wp=0.6u
+xleg0 q1 c0 c0b leg0 vdd vss divider_latchn
 xlegp legm c8 c8b legp vdd vss divider_dff
 
 * estimated wire loads
@@ -37,6 +39,14 @@ xmp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps=
 xmn a n b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp a p b vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends divider_tg
+
+* static latch, transparent while c is high, inverting
+.subckt divider_latchn d c cb qb vdd vss
+xt d l1 c cb vdd vss divider_tg
+xi l1 qb vdd vss divider_inv wn=0.3u wp=0.6u
+xk qb l1f vdd vss divider_inv wn=0.15u wp=0.15u
+xtf l1f l1 cb c vdd vss divider_tg
+.ends divider_latchn
 
 * static master-slave flop, rising edge; keepers hold each latch for the 0.5 us
 * between tap edges, which a dynamic node would not survive at ff and 125 C
