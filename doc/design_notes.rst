@@ -61,6 +61,34 @@ A 2 ohm, 100 pF supply network stopped the power-up with 'timestep too small' an
 vdd' near 0.45 V of the ramp, and again after enable on a 100 ns ramp. Each block powered up alone,
 and the whole circuit powered up from an ideal source, so the benches drive vdd directly.
 
+Loop sign
+---------
+
+The first cut's CH1 clocks were swapped: the open-loop detector gave -1.19 uA a unit ratio at tt, so
+a fast ring pulled current out of VC1, VC2 fell and the ring sped up further (design review, fault
+19). CH1's clock ch now comes from the three-stage path of ``spice/drivers.spice`` and chb from the
+two-stage one, and the gate chopper follows. The same detector deck then gave +13.4 nA for a ring
+1 % fast and -10.4 nA for a ring 1 % slow, +1.19 uA a unit ratio (``signoff sim`` of the detector
+bench at tt, commit 05428a6, read from its waveforms because that run's operating point also printed
+a singular-matrix warning). The lock bench fails when the legs are not at 50, 90 and 130 degrees
+after CH1 within 10 degrees.
+
+Devices on the fast-edge paths
+------------------------------
+
+Every PSP device is evaluated at every Newton iteration, so the whole-circuit run costs in
+proportion to the device count. Four cuts cost no function. The -40 degree leg is the inverse of
+the Johnson counter's second flop, so its retiming flop went. Q0 and Q1 move 1/18 of a ring period
+after tap 0 falls, so latches open while tap 0 is high retime the chopper and the 0 degree leg in
+place of flops, which left the divider at 80 MOS. The legs and the chopper take their edges from taps 0, 1 and 8
+alone, so the six dummy inverters that evened the combiner's tap loads only evened the spacing of the
+clk9 pulses and went, as did the eight dummy drains on the ring nodes (0.1 fF on a 75 fF node).
+The antiphase legs and the second chopper clock share their first inverter with the in-phase path.
+The whole circuit went from 485 to 441 MOS with the buffer's four new devices, and then to 427 with
+the latches. A divider-and-drivers deck driven from ideal taps through 200 ohm put the legs at 50.0,
+90.0 and 130.0 degrees after CH1 and the second chopper at 90.0 degrees, at tt (1.0 MHz), ss_cold
+(1.8 MHz) and ff_hot (0.6 MHz) (hand runs, commit 8734e75).
+
 Co-simulation and the time step
 -------------------------------
 

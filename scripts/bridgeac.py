@@ -1,14 +1,16 @@
-"""The bridge's centre from its buffer-loaded AC run, driven through 150 ohm legs, choppers static."""
+"""The bridge's centre from its buffer-loaded AC run, driven through 150 ohm legs, choppers static,
+the buffer biased by the bias cell."""
 
 import numpy as np
 
 import measure
+import openloop
 import spicerun
 
 VC1 = 0.55
 
 
-def fixture(vdd):
+def fixture(vdd, netlist, vc1=VC1):
     legs = []
     for index in range(3):
         legs.append(f"rp{index} ap lp{index} 150")
@@ -20,20 +22,21 @@ def fixture(vdd):
         "xbr lp0 lp1 lp2 ln0 ln1 ln2 bp bn 0 bridge",
         "vmp bp bpi 0",
         "vmn bn bni 0",
-        "iib vdd ib 0.5u",
-        f"vvc1 vc1 0 {VC1}",
+        openloop.bias_lines(netlist),
+        f"vvc1 vc1 0 {vc1:.6f}",
         "xcb vdd 0 bpi bni vdd 0 vdd 0 ib vc1 cb",
     ])
 
 
-def centres(env, folder, vdd, temps, name="centre"):
+def centres(env, folder, vdd, temps, name="centre", vc1=VC1):
     """Centre frequency at each temperature."""
     control = []
     for index, kelvin in enumerate(temps):
         control += [f"option temp={kelvin}", "ac lin 801 50k 800k",
                     "let phase = cph(i(vmp) - i(vmn))", f"wrdata {name}_{index}.txt phase"]
     body = "\n".join([name, f".include {env['header']}", f".include {env['netlist']}",
-                      fixture(vdd), ".control", "set num_threads=1", *control, ".endc", ".end"]) + "\n"
+                      fixture(vdd, env["netlist"], vc1), ".control", "set num_threads=1", *control,
+                      ".endc", ".end"]) + "\n"
     spicerun.run(folder, name, body)
     result = []
     for index in range(len(temps)):

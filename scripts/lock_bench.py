@@ -57,20 +57,13 @@ def chosen_run(corner, mode):
     return CI_RUNS[corner]
 
 
-def top_cell():
-    """The sensor's top subcircuit alone; its leaf cells come from the netlist that signoff hands over."""
-    text = (ROOT / "spice" / "kitwienfll.spice").read_text()
-    end = text.index(".ends kitwienfll")
-    return text[: end + len(".ends kitwienfll")]
-
-
 def deck(env, vdd, run):
     """The whole sensor powered up from zero, enable, reference clock and counter pins."""
     tconv = " ".join("hi" if run.tconv >> bit & 1 else "lo" for bit in range(4))
     return "\n".join([
         "whole sensor locking from enable",
         f".include {env['header']}", f".include {env['netlist']}",
-        top_cell(),
+        spicerun.top_cell(),
         # an ideal supply at its level from the first step, every node starting from zero; a source
         # resistance or a ramp stops the power-up on 'timestep too small'
         f"vsup vdd 0 {vdd}",

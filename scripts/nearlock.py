@@ -1,30 +1,39 @@
-"""Closed-loop runs started near lock: an open-loop search of the ring sets VC1 and VC2 by .ic at
-the level that gives four times the bridge centre, and the whole sensor then runs closed-loop."""
+"""The ring alone at fixed VC2 levels, the search for the level that gives a target frequency, and
+the whole sensor run closed loop from that level."""
 
 from pathlib import Path
 
 import numpy as np
 
 import measure
+import openloop
 import rawfile
 import spicerun
 
 ROOT = Path(__file__).resolve().parents[1]
-SEARCH_LEVELS = (0.42, 0.52, 0.62, 0.72)
-SEARCH_S = 14e-6
-SEARCH_TAIL_S = 5e-6
+SEARCH_LEVELS = (0.32, 0.42, 0.52, 0.62, 0.72)
+SEARCH_S = 6e-6
+SEARCH_SETTLE_S = 1.5e-6
+LEVEL_TOLERANCE = 0.3e-3
+LEVEL_RUNS = 6
+PAIR_SPAN = 2e-3
+# where the ring's gain is low, run-to-run jitter of about 50 ppm hides a 0.3 mV step
+FREQUENCY_TOLERANCE = 1e-4
 CLOSED_S = 120e-6
 DRIFT_WINDOW_S = 10e-6
 DRIFT_LIMIT = 60e-6
 STAGES = 9
 
 
-def ring_search(env, folder, vdd, target, name):
-    """VC2 at which the ring alone, biased and enabled, runs at target."""
+def ring_frequencies(env, folder, vdd, levels, name):
+    """Frequency of the ring alone, biased by the bias cell and enabled, at each VC2 level; None
+    where the ring is too slow to give two rising edges in the run."""
     control = []
-    for index, level in enumerate(SEARCH_LEVELS):
-        control += [f"alter vvc2 dc = {level}", f"tran 2n {SEARCH_S:.3e} 0 20n uic",
+    for index, level in enumerate(levels):
+        control += [f"alter vvc2 dc = {level:.6f}", f"tran 2n {SEARCH_S:.3e} 0 20n",
                     f"write {name}_{index}.raw v(t0)"]
+    # the bias starts settled from its operating point, and the ring from one edge set by .ic
+    ring_ic = " ".join(f"v(xring.n{k})={vdd if k % 2 else 0}" for k in range(STAGES))
     body = "\n".join([
         name, f".include {env['header']}", f".include {env['netlist']}",
         f"vsup vdd 0 {vdd}",
@@ -34,14 +43,54 @@ def ring_search(env, folder, vdd, target, name):
         "rvc2 vc2x vc2 10k",
         "xring vdd 0 vdd ready vc2 ibring vmid t0 t1 t2 t3 t4 t5 t6 t7 t8 ring",
         *(f"cl{k} t{k} 0 4f" for k in range(STAGES)),
+        f".ic {ring_ic}",
         ".control", "set num_threads=1", *control, ".endc", ".end"]) + "\n"
     spicerun.run(folder, name, body)
     frequencies = []
-    for index in range(len(SEARCH_LEVELS)):
+    for index in range(len(levels)):
         waves = rawfile.vectors(folder / f"{name}_{index}.raw")
-        frequencies.append(measure.mean_frequency(waves["time"], waves["v(t0)"], vdd / 2,
-                                                  SEARCH_S - SEARCH_TAIL_S, SEARCH_S))
-    return level_for(SEARCH_LEVELS, frequencies, target), frequencies
+        edges = measure.crossings(waves["time"], waves["v(t0)"], vdd / 2)
+        inside = edges[edges >= SEARCH_SETTLE_S]
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]) if inside.size >= 2 else None)
+    return frequencies
+
+
+def ring_level(env, folder, vdd, target, name):
+    """VC2 for target to within LEVEL_TOLERANCE: the coarse levels, then a secant search on the
+    ring's relative error from the pair that brackets target.
+
+    Returns the level and the two runs nearest target, [(level, frequency), ...], from which the
+    level for a nearby frequency is interpolated.
+    """
+    frequencies = ring_frequencies(env, folder, vdd, SEARCH_LEVELS, f"{name}_coarse")
+    coarse = [(level, frequency) for level, frequency in zip(SEARCH_LEVELS, frequencies) if frequency]
+    if len(coarse) < 2:
+        raise measure.MeasureError(f"the ring runs at fewer than two of the levels {SEARCH_LEVELS}")
+    # refuses a ring that does not slow down as vc2 rises
+    level_for(*zip(*coarse), target)
+    above = [point for point in coarse if point[1] > target]
+    below = [point for point in coarse if point[1] <= target]
+    if above and below:
+        (x0, f0), (x1, f1) = above[-1], below[0]
+    else:
+        (x0, f0), (x1, f1) = sorted(coarse, key=lambda point: abs(point[1] / target - 1))[:2]
+    runs = []
+
+    def error(level):
+        frequency = ring_frequencies(env, folder, vdd, (level,), f"{name}_{len(runs)}")[0]
+        if frequency is None:
+            raise measure.MeasureError(f"the ring does not run at VC2 = {level:.4f} V")
+        runs.append((level, frequency))
+        return frequency / target - 1
+
+    level, _ = openloop.secant(error, x0, x1, LEVEL_TOLERANCE, LEVEL_RUNS,
+                               y0=f0 / target - 1, y1=f1 / target - 1,
+                               bounds=(min(SEARCH_LEVELS) - 0.2, max(SEARCH_LEVELS) + 0.2),
+                               y_tolerance=FREQUENCY_TOLERANCE)
+    # the pair spans a few millivolts, so that run-to-run jitter cannot tilt its slope
+    nearest = sorted(coarse + runs, key=lambda point: abs(point[1] / target - 1))
+    partner = next(point for point in nearest[1:] if abs(point[0] - nearest[0][0]) >= PAIR_SPAN)
+    return level, sorted([nearest[0], partner])
 
 
 def level_for(levels, frequencies, target):
@@ -61,20 +110,13 @@ def level_for(levels, frequencies, target):
     return float(v[k] + (target - f[k]) * (v[k + 1] - v[k]) / (f[k + 1] - f[k]))
 
 
-def top_cell():
-    """The sensor's top subcircuit alone; its leaf cells come from the netlist that signoff hands over."""
-    text = (ROOT / "spice" / "kitwienfll.spice").read_text()
-    end = text.index(".ends kitwienfll")
-    return text[: end + len(".ends kitwienfll")]
-
-
 def closed_loop_deck(env, vdd, level, name, extra=""):
     # one edge in the ring: alternate levels, with the break between the last stage and the first
     ring_ic = " ".join(f"v(xdut.xring.n{k})={vdd if k % 2 else 0}" for k in range(STAGES))
     nodes = " ".join(f"v(xdut.{node})={level:.5f}" for node in ("vc1", "vc2", "xint.na", "xint.nb"))
     return "\n".join([
         name, f".include {env['header']}", f".include {env['netlist']}",
-        top_cell(),
+        spicerun.top_cell(),
         extra,
         f"vsup vdd 0 {vdd}",
         "xdut vdd 0 vdd clk9 kitwienfll",

@@ -1,5 +1,6 @@
 """Resolution estimate: .noise of the bridge and buffer with the choppers static, folded at the
-chopper's odd harmonics and divided by the detector's temperature gain from AC runs at T +- 5 K."""
+chopper's odd harmonics and divided by the detector's temperature gain from AC runs at T +- 5 K.
+The buffer takes its bias from the bias cell."""
 
 import math
 import re
@@ -10,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import openloop  # noqa: E402
 import spicerun  # noqa: E402
 
 CONVERSION_S = 32e-3
@@ -17,7 +19,7 @@ HARMONICS = (1, 3, 5, 7)
 STEP_K = 5.0
 
 
-def fixture(vdd):
+def fixture(vdd, netlist):
     amplitude = 2 / math.pi * vdd
     legs = []
     for index, degrees in enumerate((-40, 0, 40)):
@@ -28,7 +30,7 @@ def fixture(vdd):
     return "\n".join(legs + [
         f"vsup vdd 0 {vdd}",
         "xbr lp0 lp1 lp2 ln0 ln1 ln2 bp bn 0 bridge",
-        "iib vdd ib 0.5u",
+        openloop.bias_lines(netlist),
         "xcb vdd 0 bp bn vdd 0 vdd 0 ib out cb",
         "vout out vc1 0",
         "vvc1 vc1 0 0.55",
@@ -42,7 +44,7 @@ def deck(env, control):
         f".include {env['header']}",
         f".include {env['netlist']}",
         ".option sparse",
-        fixture(env["vdd"]),
+        fixture(env["vdd"], env["netlist"]),
         ".control",
         "set num_threads=1",
         control,
@@ -61,12 +63,13 @@ def main():
     folder, temp = env["folder"], env["temp"]
 
     # centre and temperature gain
-    sweeps = []
+    sweeps = ["op", "print i(vib)"]
     for label, kelvin in (("nom", temp), ("hot", temp + STEP_K), ("cold", temp - STEP_K)):
         sweeps += [f"option temp={kelvin}", "ac lin 801 50k 800k",
                    "let phase = cph(-v(sense))", "let mag = mag(v(sense))",
                    f"wrdata ac_{label}.txt phase mag"]
-    spicerun.run(folder, "noise_ac", deck(env, "\n".join(sweeps)))
+    log = spicerun.run(folder, "noise_ac", deck(env, "\n".join(sweeps)))
+    bias = spicerun.printed(log, "i(vib)")
     frequency, phase = ac_table(folder, "ac_nom.txt")
     magnitude = np.loadtxt(folder / "ac_nom.txt")[:, 3]
     f0 = measure.phase_zero(frequency, phase)
@@ -94,6 +97,7 @@ def main():
 
     print("note: an estimate from .noise with the choppers static; ngspice has no periodic noise analysis")
     print(f"f0_khz = {f0 * 1e-3:.4f}")
+    print(f"ib_ua = {bias * 1e6:.4f}")
     print(f"gain_na_per_k = {gain * 1e9:.4f}")
     print(f"noise_pa_rthz = {math.sqrt(baseband) * 1e12:.4f}")
     print(f"res_mk = {kelvin_rms * 1e3:.4f}")

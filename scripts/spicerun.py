@@ -55,6 +55,13 @@ def printed(log, name):
     return float(found[0])
 
 
+def top_cell():
+    """The sensor's top subcircuit alone; its leaf cells come from the netlist that signoff hands over."""
+    text = (Path(__file__).resolve().parents[1] / "spice" / "kitwienfll.spice").read_text()
+    end = text.index(".ends kitwienfll")
+    return text[: end + len(".ends kitwienfll")]
+
+
 def tap_sources(frequency, vdd, taps=range(9), edge=100e-12, impedance=200):
     """Ideal ring taps through a source impedance: tap k rises k/18 of a period after tap 0,
     plus half a period for odd k, as in a nine-stage inverting ring with one edge."""

@@ -1,8 +1,6 @@
 .subckt ring vdd vss en ready vc2 ib vmid tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 
 * enable and release logic
-xlen enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xlep enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xlan1 runb en lmid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xlan2 lmid ready vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xlap1 runb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -13,7 +11,8 @@ xlrp run runb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.
 * bias input
 * short channel for a higher threshold than the reference device, so that the base current follows 1/rsil
 xmib ib ib vss vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmoff ib enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* no enable here: while en is low the bias still sends an eighth of its current, which keeps
+* vmid driven for the preset while the ring is held
 xcib ib vss cap_cmim w=10u l=10u
 
 * base current
@@ -60,6 +59,12 @@ xmpr gp gp xref vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 xmq2 gp vnq vss vss sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmnf vdd gn vmid vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmpf vss gp vmid vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* nine times the follower current while the ring is held, so that vmid settles 80 pF
+* through the preset switch within the ready delay; both sides scale, so the level stays
+xsnb nbt run vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnb nbt gn vmid vss sg13_lv_nmos w=12u l=1u ng=4 as=2.04p ad=2.04p ps=15.36u pd=15.36u
+xmpb pbt gp vmid vdd sg13_lv_pmos w=64u l=1u ng=8 as=12.24p ad=10.88p ps=86.72u pd=77.44u
+xspb pbt runb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ring hold while en or ready is low
 * n0 is held high so that the rest of the ring settles, and the release on ready launches exactly one edge

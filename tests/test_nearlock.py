@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import measure  # noqa: E402
 import nearlock  # noqa: E402
+import spicerun  # noqa: E402
 
 LEVELS = (0.42, 0.52, 0.62, 0.72)
 FREQUENCIES = (1.6e6, 1.3e6, 1.0e6, 0.7e6)
@@ -29,7 +30,7 @@ def test_a_ring_that_speeds_up_with_vc2_is_refused():
 
 
 def test_top_cell_ends_with_its_own_ends():
-    text = nearlock.top_cell()
+    text = spicerun.top_cell()
     assert text.startswith(".subckt kitwienfll")
     assert text.rstrip().endswith(".ends kitwienfll")
     assert ".include" not in text

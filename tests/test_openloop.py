@@ -148,3 +148,30 @@ def test_zero_ratio_from_a_fast_and_a_slow_run():
 def test_zero_ratio_fails_without_gain():
     with pytest.raises(measure.MeasureError):
         detector_bench.zero_ratio(2e-9, 2e-9)
+
+
+def test_detector_deck_keeps_trtol_and_takes_the_bias_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(RING)
+    env = {"header": tmp_path / "header.spice", "netlist": netlist}
+    deck = openloop.detector_deck(env, 1.08, 1.0e6, 0.55, "det").split("\n")
+    assert ".option trtol=1" in deck
+    assert "xbias vdd 0 vdd ready ibcb ibring bias" in deck
+    assert "xcb vdd 0 bp bn ch chb chq chqb ib out cb" in deck
+    assert "vvc1 vc1 0 0.550000" in deck
+    assert not any(line.startswith("iib") for line in deck)
+
+
+def test_secant_stops_on_a_value_within_its_y_tolerance():
+    calls = []
+
+    def jittery(x):
+        calls.append(x)
+        return 0.01 * (x - 0.365) + (3e-5 if len(calls) % 2 else -3e-5)
+
+    zero, history = openloop.secant(jittery, 0.32, 0.42, 0.3e-3, 6, y_tolerance=1e-4)
+    assert abs(history[-1][1]) <= 1e-4
+    assert zero == history[-1][0]
+    assert len(calls) <= 6
+    with pytest.raises(measure.MeasureError, match="did not converge"):
+        openloop.secant(jittery, 0.32, 0.42, 1e-9, 6)

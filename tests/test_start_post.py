@@ -155,3 +155,11 @@ def test_truncated_raw_fails(tmp_path):
     (tmp_path / "start_ref.raw").write_text(text[: len(text) // 2])
     with pytest.raises(rawfile.RawFileError, match="truncated"):
         start_post.main(tmp_path)
+
+
+def test_ring_edge_before_the_start_is_ignored():
+    wave = waves()
+    # one edge during power-up, long before enable, must not count as a period
+    wave["v(t0)"] = np.where((wave["time"] > 1.5e-6) & (wave["time"] < 1.6e-6), VDD, wave["v(t0)"])
+    seconds = start_post.settle("case", wave, VDD, REFERENCE, FREQUENCY)
+    assert seconds == pytest.approx(6.5e-6, abs=2 * STEP)
