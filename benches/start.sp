@@ -4,7 +4,6 @@ start-up of bias, preset and ring: enable step, supply ramps, zero-current start
 .include ../spice/integrator.spice
 .param vdd=1.2
 .param vstop=0
-.param vfinal={vstop > 0 ? vstop : vdd}
 .param tsup=1u
 .param ramp=1u
 .param ten=1u
@@ -16,8 +15,8 @@ start-up of bias, preset and ring: enable step, supply ramps, zero-current start
 .option trtol=1
 
 * ideal supply, because a source resistance stops the power-up on 'timestep too small'
-vsup vdd 0 pwl(0 0 {tsup} 0 {tsup+ramp} {vfinal})
-vsen enx 0 pwl(0 0 {ten} 0 {ten+ten_rise} {vfinal})
+vsup vdd 0 pwl(0 0 {tsup} 0 {tsup+ramp} {vstop > 0 ? vstop : vdd})
+vsen enx 0 pwl(0 0 {ten} 0 {ten+ten_rise} {vstop > 0 ? vstop : vdd})
 ren enx en 1k
 
 xbias vdd 0 en ready ibcb ibring bias

@@ -3,7 +3,8 @@ Design notes
 
 Each note records a failure met while designing, its cause and the fix. Unless a note says otherwise,
 its figures come from ``signoff sim`` runs and hand runs of ngspice on this machine on 2026-12-20, at
-commits up to 733d2cb, at the tt corner. Figures from the CI run name commit 733d2cb.
+the tt corner. A note that names no commit and no run made while the change was in progress comes
+from the first cut (commits up to 733d2cb).
 
 rsil in ngspice
 ---------------
@@ -108,7 +109,8 @@ At ss_cold with VC1 at 0.71 V the mirror and its output cascode lose 10 to 23 mV
 at ff_hot the diode-side cascode loses 0.12 V, because the mirror's source-gate drop there is smaller
 than the mirror's and the cascode's saturation voltages together. At ff_hot with VC1 at 0.40 V the
 output-side NMOS cascode leaves saturation, since the bridge-side level rises to 0.34 V. These come
-from ``benches/cb_dc.sp``; they are open and go with the corner work.
+from ``benches/cb_dc.sp`` on the ideal 0.5 uA bias. The rework on the bias cell's current is in the
+note 'Buffer headroom on the bias cell's current'.
 
 Ring reach at ss_cold
 ---------------------
@@ -158,23 +160,96 @@ stopped dividing and the loop ran away.
 Detector supply sensitivity
 ---------------------------
 
-The open-loop detector (``scripts/detector_bench.py``, nominal sample at tt) gives -3.8 nA at
-1.08 V and +7.0 nA at 1.32 V against a gain of 1.19 uA a unit ratio, 9068 ppm or 2.92 C between
-supply ends, twelve times the limit. The plan's supply budget (buffer input impedance, CH1
-resistance and turn-off, charge injection, driver resistance) has not yet been worked through the
-first-cut buffer, whose boosters gain only 4.6 to 6.6. Open, with the corner work.
+The first-cut detector moved 9068 ppm (2.92 C) between supply ends at tt with VC1 fixed at 0.55 V.
+With VC1 held at the level the ring needs for 4 f0 at each supply end, the bias cell feeding the
+buffer and the reworked buffer, the open-loop search moves the lock 2589 ppm (0.85 C) at tt and the
+detector bench 0.87 to 1.60 C (helper runs of the supply and detector benches at tt during this
+change, on the buffer before its last edits). The output-level term (VC1 - dio through the
+buffer's output conductance) still dominates, and it goes with the supply design.
 
 Singular matrix in mismatch samples
 -----------------------------------
 
-In the CI run at 733d2cb four of the eight mismatch samples of the detector stopped on ngspice's
-'singular matrix' warning at a bridge node (``xbr.xn``, ``xbr.sp`` or inside Rp). The measurement
-code treats that warning as a failed run rather than trust a result that ngspice patched with gmin.
-The bridge's middle nodes reach DC only through 270 kohm of rsil, which is the likely cause. Open.
+The open-loop decks' operating point printed 'singular matrix' at a bridge node (``xbr.xp`` or
+``xbr.sp``), also at the nominal sample, before ngspice recovered it by gmin stepping. Plain Newton
+starts from zero, where the sinks are off and the bridge's middle nodes reach DC only through
+270 kohm of rsil into a node with no conductance. The measurement code still treats the warning as a
+failed run. A ``.nodeset`` of the bridge outputs at 0.2 V, near the sinks' operating level, removes
+it. One mismatch sample at tt (sample 1) then stopped with 'timestep too small' at a tap 0 edge, at
+5.6 us with 100 ps tap edges and at 8.1 us with 1 ns edges, at trtol 1. It is the divider's NaN
+iterate and is open.
 
 Start bench run time
 --------------------
 
-The 1 ms supply ramp with enable tied high runs the ring for about 300 us once ready rises, and at
-tt it had not finished after 60 minutes by hand; in the CI run every corner met the 30-minute limit.
-The ramp runs need the whole-circuit speed-up before the start row can be measured.
+The first start bench ran the ring for about 1 ms on the 1 ms ramp. With the rail trip on ready
+the ring runs from the trip (0.83 V at tt) to the end of the run, about 350 us, and that case alone
+still ran past 23 CPU-minutes at tt in a hand run. The five short cases cost about 19 CPU-minutes
+at tt and 23 at ss_cold. The 1 ms case is what keeps the start row open.
+
+Buffer headroom on the bias cell's current
+------------------------------------------
+
+With the bias cell feeding it (0.91 uA at ff_hot), the first-cut buffer's output NMOS cascode had
+27 mV across it at ff_hot 1.32 V and VC1 = 0.47 V, 182 mV short of saturation. The bridge-side level
+had risen from 0.34 to 0.45 V: the booster reference and the sink degeneration both follow the
+bias current, and the resistively loaded booster pair, whose load fixes its input device's current
+while its tail grows 2.2 times from ss_cold to ff_hot, added 45 to 85 mV of offset. The PMOS cascode
+bias, a resistor drop, grew 2.5 times over the same span and starved both PMOS cascodes, and at
+ff_hot 1.08 V dio fell to 0.437 V and crushed the diode-side cascode (-51 nA into VC1). The sink and
+mirror degeneration were cut to a quarter, the booster reference made 20 um long, a copy of the
+bias current placed beside each booster's load resistor (which also raised the booster gain from
+about 6 to 11) and the PMOS cascodes biased from a narrow diode. The open-loop DC current into VC1 at
+ff_hot 1.32 V fell from +78 to +16 nA, a lock error of -8.7 % before and -1.8 % after, and boost_pm
+stays near 88 degrees (helper runs of the boost and cb_dc benches and of an open-loop deck at
+tt, ss_cold and ff_hot). The cost is a static output conductance of 18 nS at tt, against 12 nS,
+and a noise estimate near 3.1 mK, against 2.1 mK.
+
+Closed loop at ff_hot
+---------------------
+
+With CH1's clocks swapped and trtol 1, the whole circuit with the first-cut buffer settled at ff_hot
+at 0.9235 of 4 f0 (f0 153.17 kHz) with VC1 at 0.477 V, and its legs at 50.2, 90.2 and 130.1
+degrees after CH1 (signoff sim of the lock bench at ff_hot on the circuit of commit 05428a6 with
+the lock bench of commit 40d8f63, 26.8 CPU-seconds a simulated microsecond). This repeats the
+-7.6 % of the design review and shows the loop's sign and the divider's phases right at ff_hot.
+With the reworked buffer the same run settled at 0.9815 of 4 f0 (f0 153.51 kHz), code ratio 0.9811,
+VC1 at 0.465 V and legs at 50.3, 90.3 and 130.3 degrees (signoff sim at ff_hot, circuit of commit
+d228beb, 26.9 CPU-seconds a simulated microsecond), close to the -1.8 % of the open-loop deck. The
+error left comes from VC1 sitting about 0.37 V below dio at 1.32 V, which only a lock level that
+tracks dio removes.
+
+Rail trip and ready
+-------------------
+
+A trip made by comparing the rail with a threshold drop and a PTAT drop passed at 0.15 to 0.35 V of
+rail, because a starved core shrinks both sides of the comparison together, so a guard holds the
+trip low until the PTAT drop has built up. A trip stack biased by its own resistor could not trip at
+ff_hot, because its current was limited by the resistor, so the comparator is biased from the core.
+Below 0.5 V at ss_cold the start-up circuit pulled the core's PMOS gate to ground, the timer beat
+its 0.3 um reset and ready pulsed at 0.43 V of rail, so the reset device is 2 um wide and the ready
+inverter switches near 0.7 vdd. The trip now lies at 0.83 V at tt, 0.91 V at ss_cold, 0.93 V at
+ff_hot, 0.95 V for ss at 125 C and 0.74 V for ff at -40 C (bias_dc bench and hand runs).
+
+Preset switch and preset level
+------------------------------
+
+An NMOS preset switch alone could not pull VC1 down from the rail after power-up, and a
+transmission gate with a 0.6 um PMOS in the vdd well measured 98 kohm at ss_cold 1.08 V at
+vmid = 0.60 V. The PMOS is now 2 um wide in its own well at vmid, which removes its body effect and
+keeps its junction near zero bias: 10.7 kohm at ss_cold 1.08 V and about 4 pA of leakage each way
+at ff_hot. The mid-window follower (about 100 kohm out) into 80 pF settled with a time constant of
+about 10 us, so a boost of nine times its current acts while the ring is held. With it, ready was
+first delayed 25 to 30 us to let VC1 settle from the rail, which pushed lock past the CI windows, so
+the ready delay is 6.5 us at tt and 6.9 us at ss_cold (bias_dc bench) and the loop corrects what the
+preset has not settled.
+
+Open-loop searches
+------------------
+
+Each ring search run started with ``uic`` and waited for ready, several microseconds longer once
+ready waited for the rail trip, so the ring runs start from the operating point with one edge set by
+``.ic`` and last 6 us. The secant search for the ring level did not converge on the flat end of the
+ring's curve, where about 50 ppm of run-to-run jitter hides a 0.3 mV step, so it also stops within
+100 ppm of frequency and has a coarse level at 0.32 V. The first start deck stopped with 'timestep
+too small' at ss_cold at the ready release, and runs clean with trtol 1.

@@ -81,8 +81,10 @@ that has not been made yet is marked so.
    * - 10
      - With EN at 0 the last full window starts before the loop can have locked.
      - code rows
-     - EN at 4 us; the code rows judge the window from 196 to 260 us.
-     - ``scripts/lock_bench.py``.
+     - In ``make lock`` EN rises at 4 us and the code rows judge the window from 196 to 260 us; the
+       CI runs judge one window after lock at each corner (case 37).
+     - ``scripts/lock_bench.py``, which notes a judged window that starts before the last entry
+       into the 1 % band.
    * - 11
      - The power row needs the routed counter's power, which no bench has.
      - power row
@@ -101,8 +103,9 @@ that has not been made yet is marked so.
    * - 14
      - From one typical preset the supply runs at ff_hot are still 1000 ppm from lock at 200 us.
      - supply at ff_hot
-     - Runs start near lock from an open-loop ring search and fail on a drift above 60 ppm.
-     - ``scripts/nearlock.py`` in ``scripts/supply_bench.py``.
+     - The supply row comes from an open-loop search for the detector's zero at each supply end
+       (case 32). The closed-loop runs start near lock and fail on a drift above 60 ppm.
+     - ``scripts/supply_bench.py``; the closed loop under ``make supply-loop``, not run yet.
    * - 15
      - A resistively loaded booster gains about ten, and CH1's resistance, the cascodes' current
        swing and CH1's turn-off each move the lock by 150 to 780 ppm between supply ends.
@@ -141,3 +144,123 @@ that has not been made yet is marked so.
        (ring period over the tap 0 to tap 1 delay). Every run must end with ready high and a single
        edge.
      - ``scripts/start_post.py``.
+   * - 19
+     - CH1's clocks are swapped, so the detector gives -1.19 uA a unit ratio at tt and the loop
+       runs to a rail.
+     - every lock row
+     - ch now comes from the three-stage path of ``spice/drivers.spice``; the gate chopper follows.
+     - ``scripts/detector_bench.py`` fails when the gain at either supply end is not positive;
+       ``scripts/lock_bench.py`` fails when the legs are not at 50, 90 and 130 degrees after CH1
+       within 10 degrees (``tests/test_measure.py`` checks both directions).
+   * - 20
+     - ``chgtol=1e-12`` switches off truncation-error control, so steps cross edges and stack nodes
+       sit above the supply.
+     - every whole-circuit figure void
+     - No bench sets chgtol or xtrtol.
+     - Every whole-circuit bench at signoff's options (reltol 1e-4, gear) with trtol 1.
+   * - 21
+     - Whole-circuit runs stop with 'timestep too small' on NaN iterates at divider edges.
+     - every whole-circuit row
+     - trtol 1 in every deck that switches the divider; the cause is recorded in the design notes.
+     - The lock bench completes at tt, ss_cold and ff_hot in CI. A detector mismatch sample still
+       stops this way and is on the pending list.
+   * - 22
+     - Buffer benches run on an ideal 0.5 uA bias, while the bias cell gives 0.42 to 0.91 uA.
+     - met rows may be false
+     - Every buffer bench takes the bias cell.
+     - ``benches/boost.sp``, ``benches/cb_dc.sp``, ``scripts/bridgeac.py``,
+       ``scripts/detector_bench.py``, ``scripts/noise_bench.py``; boost_pm and resolution retaken
+       in CI.
+   * - 23
+     - The last leg stage is about 300 ohm at ss_cold 1.08 V, and the legs lag CH1 by a delay that
+       moves with the supply.
+     - supply
+     - Not done yet: a wider last stage, and a chopper path that copies the legs.
+     - Detector bench at both supply ends; open with the supply row.
+   * - 24
+     - dio follows vdd while VC1 stays where the ring needs it, so the buffer's output conductance
+       gives 7915 ppm between supply ends.
+     - supply, and the ff_hot lock
+     - Not done yet: vmid becomes a replica of dio, so VC1 locks near dio.
+     - Detector and supply benches; open with the supply and lock rows.
+   * - 25
+     - The buffer's input impedance moves with the supply and moves the centre 758 ppm.
+     - supply
+     - Not done yet: a booster gain that holds at 1.08 V (the reworked booster gains about 11).
+     - Bridge centre at both supply ends in the supply bench; open.
+   * - 26
+     - Off switches at ff and 125 C leak about 58 pA each, and the output cascode about 2 nA.
+     - supply at ff_hot, inaccuracy
+     - Partly done: the single preset switch is an NMOS beside a PMOS in its own well at vmid,
+       about 4 pA each way. The cascode's twin and the notch switches are not balanced yet.
+     - A DC leakage run of the integrator and buffer output at ff_hot is not built yet.
+   * - 27
+     - With EN low the preset level is not driven, and the preset switch is 166 to 589 kohm at
+       ss_cold, so the loop can start far from its preset.
+     - start row, lock time
+     - The bias core and an eighth of the ring's bias run while EN is low, so vmid stays driven;
+       one preset switch of 10.7 kohm at ss_cold 1.08 V; the start bench takes its reference from
+       a separate run with VC2 forced to vmid.
+     - ``benches/bias_dc.sp`` (preset_kohm, standby_ua); ``benches/start.sp``.
+   * - 28
+     - The 1 ms ramp runs the ring for about 1 ms, past any run limit.
+     - start row unmeasurable
+     - ready waits for a rail trip of 0.74 to 0.95 V over corners and temperature ends.
+     - ``benches/bias_dc.sp`` (trip_v); the start bench's 1 ms case still runs past its limit and
+       is on the pending list.
+   * - 29
+     - A 300 us lock run costs far more than the plan's 10 CPU-minutes.
+     - CI time
+     - CI runs end one window after lock; devices were cut on the fast-edge paths (485 to 409
+       MOS); run limits from measured CPU.
+     - Each bench's CPU and CI's wall time in the README.
+   * - 30
+     - At reltol 1e-3 a tt run's divider stopped dividing and the loop ran away.
+     - false failure or false pass
+     - Whole-circuit runs stay at reltol 1e-4.
+     - signoff's options; the lock bench fails on legs away from 50, 90 and 130 degrees.
+   * - 31
+     - At ff_hot the loop settles 7.6 % low, with the output NMOS cascode out of saturation on the
+       bias cell's 10 uA branches.
+     - lock_ratio and code at ff_hot
+     - The buffer's degeneration, booster reference and booster loads were reworked, which brings
+       the open-loop error to about -1.8 %. The rest comes from VC1 sitting below dio (fault 24).
+     - ``benches/cb_dc.sp`` at ff_hot; the lock bench at ff_hot (still low, on the pending list).
+   * - 32
+     - A 300 us run at three corners and six near-lock supply runs do not fit in CI.
+     - CI time
+     - CI lock runs of 68, 100 and 133 us; the supply row from an open-loop secant search;
+       ``make lock`` and ``make supply-loop`` outside CI with trtol 1.
+     - CI wall time and each bench's CPU in the README.
+   * - 33
+     - An amplifier forcing dio to VC1 would carry the chopped bridge current and cannot be fast
+       enough.
+     - function
+     - No such amplifier; the lock level is to track dio through vmid (fault 24).
+     - Detector and supply benches at every corner.
+   * - 34
+     - At 65 CPU-seconds a microsecond a 100 us ss_cold run costs 108 CPU-minutes.
+     - CI time
+     - Windows per corner and devices cut on the fast-edge paths. reltol stays 1e-4, because
+       1e-3 was never shown equal.
+     - Each lock run's CPU in the README; the plan's 50, 36 and 27 CPU-seconds a microsecond are
+       on the pending list where missed.
+   * - 35
+     - A ready trip near 1.0 V moves higher at ss_cold and with temperature, so ready may never
+       rise on a 1.08 V rail.
+     - start at a corner
+     - Trip from a threshold drop plus a PTAT drop on rhigh, with a guard against a starved core:
+       0.74 to 0.95 V at tt, ss_cold, ff_hot and ss and ff at the other temperature end.
+     - ``benches/bias_dc.sp``; the start bench's case with the rail held at 1.03 V, which fails
+       when ready does not rise.
+   * - 36
+     - A crossover of 18 kHz at ff_hot 1.32 V leaves 58 degrees of margin.
+     - fll_pm
+     - Not done yet: the ring's gain is 4.7 to 4.9 a volt at every corner, so the crossover follows
+       the detector gain, about 11 kHz at tt, 14 to 18 kHz at ss_cold and 7 to 9 kHz at ff_hot.
+     - The loop bench is not built yet; on the pending list (crossover, fll_pm).
+   * - 37
+     - A 32 us window at ff_hot holds only 176 counts.
+     - code at ff_hot
+     - 64 us windows at ff_hot (REF_CLK 0.5 MHz, TCONV 5), 32 us at tt and 16 us at ss_cold.
+     - ``tests/test_measure.py`` checks that every corner's window holds 230 counts or more.

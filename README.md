@@ -61,12 +61,20 @@ They come from one run of .ci/run on a fresh clone at that commit, which took 24
 
 ## Use
 
-`make lock CORNER=ss TEMP=-40 VDD=1.08` runs the whole sensor for 300 us at one corner and prints
-the lock time, the locked ring frequency over four times the bridge centre and the counter's code
-ratio. `make noise TEMP=27` prints the resolution estimate, which is an estimate from .noise with the
-choppers static. `make counter` synthesises the counter with Yosys; routing it through the stock
-OpenROAD flow is not built yet. `make check` builds everything, runs the tests and then
-`signoff run` on each configuration in signoff/.
+`make lock CORNER=ss TEMP=-40 VDD=1.08` runs the whole sensor for the specification's 300 us at one
+corner (EN at 4 us, REF_CLK 250 kHz, TCONV 4) and prints the lock time, the locked ring frequency
+over four times the bridge centre, the counter's code ratio over the window from 196 to 260 us and
+the legs' phases after CH1. At tt it costs about 3.4 CPU-hours, so it runs outside CI, through
+benches/long.toml, which lengthens every run limit four times. In CI the same bench runs from EN at
+2 us until one full window after lock: 68 us at ss_cold (REF_CLK 1 MHz, TCONV 4), 100 us at tt
+(1 MHz, TCONV 5) and 133 us at ff_hot (0.5 MHz, TCONV 5), each window holding at least 230 clk9
+counts.
+
+`make supply-loop` runs the supply bench with the closed loop started near lock at both supply ends,
+against the open-loop search that CI runs. `make noise TEMP=27` prints the resolution estimate,
+which is an estimate from .noise with the choppers static. `make counter` synthesises the counter
+with Yosys; routing it through the stock OpenROAD flow is not built yet. `make check` builds
+everything, runs the tests and then `signoff run` on each configuration in signoff/.
 
 `signoff` is the project's sign-off command, installed on the machine. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
