@@ -24,39 +24,61 @@ trim the specification asks for ±0.5 C from -40 to 125 C.
 
 ## Results
 
-This is a first cut. The noise estimate and the booster loops meet their rows at every corner. The
-whole-circuit transient does not yet run through: at every corner it stops with 'timestep too small'
-before the loop could lock, so the conversion, lock, supply and start rows have no figure, and the
-open-loop detector shows a supply sensitivity about twelve times its limit (2.92 C, detector bench at
-tt, nominal sample, signoff sim at commit 733d2cb). The design notes give
-the runs behind this, and signoff/pending gives every open row with its reason.
+The whole sensor locks from enable at tt and ss_cold in the CI run, with the counter under d_cosim:
+
+| Corner | Lock, us after EN | Ring over 4 f0 | Code ratio | Legs after CH1, degrees | CPU-s a simulated us |
+|---|---|---|---|---|---|
+| tt | 58.5 | 0.9957 | 0.9955 | 50.1, 90.1, 130.1 | 36.3 |
+| ss_cold | 48.9 | 1.0016 | 1.0028 | 50.2, 90.1, 130.1 | 49.9 |
+| ff_hot | not locked | 0.9774 | 0.9786 | 50.1, 90.1, 130.1 | 27.0 |
+
+These come from the lock bench in .ci/run on a fresh clone of commit 1b41415 on 2026-12-20 (runs of
+68, 100 and 133 us; the code ratio is the last full window's count against 36 f0 times the window).
+ff_hot locks about 2.3 % low, because the buffer's output conductance acts on VC1 sitting 0.37 V
+below the mirror's diode node there; the lock level does not track that node yet. The 300 us run of
+`make lock` has not been made with this circuit: at tt it costs about 3 CPU-hours.
+
+The open-loop detector's gain into VC1 is positive at every corner: 1.075 and 1.316 uA a unit ratio
+at 1.08 and 1.32 V at tt (CI run, mismatch sample 1), 1.563 and 1.908 uA at ss_cold and 0.727 and
+0.889 uA at ff_hot (`signoff sim` of the detector bench at commit 1b41415). The supply row is met
+only at ss_cold (0.02 C), and the buffer's supply design is the next work.
+
+Each CI bench's CPU, single-threaded, from the same CI run:
+
+| Bench | CPU-minutes a run | Runs in CI |
+|---|---|---|
+| lock | 57 to 61 | 3 |
+| detector | 13 to 16 | 8 (mismatch samples at tt) |
+| supply | 19 to 23 | 3 |
+| start | 45, its limit, reached in the 1 ms ramp case (CI run at dd91e0c) | 3 |
+| noise, boost | under 1 | 3 each |
 
 <!-- results:begin -->
-| Row | Limit | Figure | Unit | Source | Where | Status |
-|---|---|---|---|---|---|---|
-| code_tt | at least 0.99 and at most 1.01 | none |  | | | not measured: the whole-circuit 300 us run does not complete: at tt it stops with 'timestep too small' 61 us into the run, and each run is held to 30 minutes of CPU; see 'Whole-circuit run time and convergence' in the design notes |
-| code | at least 0.99 and at most 1.01 | none |  | | | not measured: the whole-circuit 300 us run does not complete: at tt it stops with 'timestep too small' 61 us into the run, and each run is held to 30 minutes of CPU |
-| lock_ratio | at least 0.99 and at most 1.01 | none |  | | | not measured: the whole-circuit 300 us run does not complete: at tt it stops with 'timestep too small' 61 us into the run, and each run is held to 30 minutes of CPU |
-| lock_time | at most 250 | none | us | | | not measured: the whole-circuit 300 us run does not complete: at tt it stops with 'timestep too small' 61 us into the run, and each run is held to 30 minutes of CPU |
-| supply | at least -0.25 and at most 0.25 | none | C | | | not measured: the closed-loop run started near lock at 1.08 V stops with 'timestep too small' 2.1 us in at tt, and the bench then waits for the 1.32 V run until its 32-minute limit; the open-loop detector alone already moves 2.92 C between 1.08 and 1.32 V at tt |
-| supply_mismatch | at least -0.25 and at most 0.25 | none | C | | | not measured: the open-loop detector moves 9068 ppm (2.92 C) between 1.08 and 1.32 V at tt without mismatch and 2.88 to 3.03 C in four mismatch samples, against 0.25 C; the other four samples stop on a singular-matrix warning at a bridge node; the buffer's supply sensitivity is not designed down yet |
-| boost_pm | at least 55 | 88.2801 | deg | schematic | tt (of ff_hot, ss_cold, tt) | met |
-| fll_pm | at least 60 | none | deg | | | not measured: not built: the loop bench that feeds block gains into the linearised model does not exist yet |
-| model_agree | at most 0.2 | none | % | | | not measured: not built: the real-number SystemVerilog model and its bench do not exist yet |
-| resolution | at most 10 | 2.1194 | mK | schematic | tt temp=27 (of ff_hot, ss_cold, tt) | met |
-| resolution_stretch (stretch) | at most 3 | 2.1194 | mK | schematic | tt temp=27 (of ff_hot, ss_cold, tt) | met |
-| inaccuracy | at most 0.5 | none | C | | | not measured: not built: the trim bench and the model it runs do not exist yet |
-| inaccuracy_stretch (stretch) | at most 0.2 | none | C | | | not measured: no run |
-| power | at most 40 | none | uW | | | not measured: the counter is not routed yet, so the lock bench prints the transistors' supply power (supply_uw) but no power_uw with the routed counter's share |
-| start | at most 50 | none | us | | | not measured: the 1 ms supply ramp with enable tied high runs the ring for about 300 us and had not finished after 60 minutes at tt; each start run is held to 30 minutes of CPU |
-| logic_bench | at most 0 | none |  | | | not measured: not built: the self-checking bench around the model does not exist yet |
-| logic_reset | at most 0 | none |  | | | not measured: not built: the Icarus reset test does not exist yet |
-| flow_setup | at least 0 | none | ns | | | not measured: not built: the counter has not been through the stock OpenROAD flow yet |
-| flow_hold | at least 0 | none | ns | | | not measured: not built: the counter has not been through the stock OpenROAD flow yet |
-| flow_violations | at most 0 | none |  | | | not measured: not built: the counter has not been through the stock OpenROAD flow yet |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Open because |
+|---|---|---|---|---|---|---|---|---|
+| code_tt | at least 0.99, at most 1.01 | 0.99548 |  | tt | 0.99548 | 0.99548 | met on the schematic |  |
+| code | at least 0.99, at most 1.01 | 0.9786 |  | ff_hot | 0.9786 | 1.0028 | missed on the schematic | ff_hot locks low: code ratio 0.9786 at ff_hot against 0.9955 at tt and 1.0028 at ss_cold (CI run at commit 1b41415); the buffer's output conductance times VC1 - dio (0.47 against 0.84 V at 1.32 V) puts about +16 nA into VC1, and the lock level does not yet track dio; the first-cut buffer had settled at 0.9235 |
+| lock_ratio | at least 0.99, at most 1.01 | 0.97738 |  | ff_hot | 0.97738 | 1.0016 | missed on the schematic | ff_hot locks at 0.9774 of 4 f0 (CI run at commit 1b41415), for the reason given under code |
+| lock_time | at most 250 |  | us |  |  |  | not measured | ff_hot never enters the 1 % band, for the reason given under code, so its lock bench prints no lock time (tt 58.5 us and ss_cold 48.9 us after enable in the CI run at commit 1b41415) |
+| supply | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | the open-loop search moves the lock 0.02 C at ss_cold and 2.47 C at ff_hot between 1.08 and 1.32 V, and at tt one of its detector runs stops with 'timestep too small' at a tap 0 edge of the divider driven from ideal taps (CI run at commit 1b41415); the supply design (lock level tracking dio, booster gain held at 1.08 V, the chopper path copying the legs) is not done yet |
+| supply_mismatch | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | five of the eight samples at tt move 0.75 to 1.69 C between supply ends against 0.25 C, and samples 2, 5 and 7 stop with 'timestep too small' at a tap 0 edge of the divider driven from ideal taps, a NaN iterate not yet removed (CI run at commit 1b41415); the supply design is not done yet |
+| boost_pm | at least 55 | 87.66 | deg | ff_hot | 87.66 | 88.463 | met on the schematic |  |
+| fll_pm | at least 60 |  | deg |  |  |  | not measured | not built: the loop bench that feeds block gains into the linearised model does not exist yet |
+| model_agree | at most 0.2 |  | % |  |  |  | not measured | not built: the real-number SystemVerilog model and its bench do not exist yet |
+| resolution | at most 10 | 3.2197 | mK | ss_cold temp=27 | 2.9962 | 3.2197 | met on the schematic |  |
+| resolution_stretch | at most 3 | 3.2197 | mK | ss_cold temp=27 | 2.9962 | 3.2197 | missed on the schematic (stretch) |  |
+| inaccuracy | at most 0.5 |  | C |  |  |  | not measured | not built: the trim bench and the model it runs do not exist yet |
+| inaccuracy_stretch | at most 0.2 |  | C |  |  |  | not measured (stretch) |  |
+| power | at most 40 |  | uW |  |  |  | not measured | the counter is not routed yet, so the lock bench prints the transistors' supply power (supply_uw) but no power_uw with the routed counter's share |
+| start | at most 50 |  | us |  |  |  | not measured | the start bench's 1 ms ramp with enable tied high runs the ring for about 350 us after the rail trip and had not finished after 23 CPU-minutes at tt in a hand run, so the bench is expected to meet its 45-minute limit; the five short cases settled in 21 to 28 us at tt and ss_cold with the 25 us ready delay tried first, and have not been run by hand with the 6.5 us delay now in the bias cell |
+| logic_bench | at most 0 |  |  |  |  |  | not measured | not built: the self-checking bench around the model does not exist yet |
+| logic_reset | at most 0 |  |  |  |  |  | not measured | not built: the Icarus reset test does not exist yet |
+| flow_setup | at least 0 |  | ns |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
+| flow_hold | at least 0 |  | ns |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
+| flow_violations | at most 0 |  |  |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 
-Figures from the signoff runs left in build/signoff, collected on 2026-12-20 04:10 UTC at commit 733d2cb by scripts/results_table.py. The worst value over the corners run is shown.
-They come from one run of .ci/run on a fresh clone at that commit, which took 2473 s (41 minutes) of wall time on 8 cores.
+Table of the `signoff run` that ended on 2026-12-20 15:08 UTC at commit dd91e0c, copied by scripts/results_table.py with each open row's reason from signoff/pending.
+That run was part of .ci/run on a fresh clone, which took 4716 s (79 minutes) of wall time on 8 cores.
 <!-- results:end -->
 
 ## Use
@@ -92,7 +114,7 @@ and signoff. .ci/run installs the Python and Debian packages that are not on the
 |---|---|
 | spice/ | one subcircuit a block, and the top cell kitwienfll.spice |
 | rtl/ | the counter and its d_cosim wrapper |
-| benches/ | plain ngspice decks |
+| benches/ | plain ngspice decks, and long.toml for the make targets that run past a CI run's limit |
 | scripts/ | command benches and the measurement code they share |
 | tests/ | pytest tests; tests/cases holds the inputs the project writes, with their generator |
 | signoff/ | configuration, the locked limits and the pending list |
