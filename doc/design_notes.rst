@@ -201,8 +201,8 @@ mirror degeneration were cut to a quarter, the booster reference made 20 um long
 bias current placed beside each booster's load resistor (which also raised the booster gain from
 about 6 to 11) and the PMOS cascodes biased from a narrow diode. The open-loop DC current into VC1 at
 ff_hot 1.32 V fell from +78 to +16 nA, a lock error of -8.7 % before and -1.8 % after, and boost_pm
-stays near 88 degrees (helper runs of the boost and cb_dc benches and of an open-loop deck at
-tt, ss_cold and ff_hot). The cost is a static output conductance of 18 nS at tt, against 12 nS,
+stays near 88 degrees (boost and cb_dc benches and an open-loop deck at tt, ss_cold and ff_hot, run
+while the change was in progress; boost_pm 87.7 to 88.5 degrees again in the CI run at commit dd91e0c). The cost is a static output conductance of 18 nS at tt, against 12 nS,
 and a noise estimate near 3.1 mK, against 2.1 mK.
 
 Closed loop at ff_hot
@@ -229,7 +229,8 @@ ff_hot, because its current was limited by the resistor, so the comparator is bi
 Below 0.5 V at ss_cold the start-up circuit pulled the core's PMOS gate to ground, the timer beat
 its 0.3 um reset and ready pulsed at 0.43 V of rail, so the reset device is 2 um wide and the ready
 inverter switches near 0.7 vdd. The trip now lies at 0.83 V at tt, 0.91 V at ss_cold, 0.93 V at
-ff_hot, 0.95 V for ss at 125 C and 0.74 V for ff at -40 C (bias_dc bench and hand runs).
+ff_hot, 0.95 V for ss at 125 C and 0.74 V for ff at -40 C (bias_dc bench and hand runs made while the
+change was in progress; tt and ss_cold repeated by signoff sim at commit 1b41415).
 
 Preset switch and preset level
 ------------------------------
