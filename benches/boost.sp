@@ -6,7 +6,7 @@ cb booster loop gain with the choppers static
 vdd vdd 0 {vdd}
 
 * bias from the bias cell, its ring output into a copy of the ring's input diode
-xbias vdd 0 vdd ready ibcb ibring bias
+xbias vdd 0 vdd ready ibcb ibring rep bias
 vib ibcb ib 0
 xmring ibring ibring 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vch ch 0 {vdd}
@@ -24,9 +24,9 @@ rdn1 leg dn1 150
 rdn2 leg dn2 150
 xbridge dp0 dp1 dp2 dn0 dn1 dn2 inp inn 0 bridge
 
-* integrator capacitor, and a weak hold in the vc1 window
+* integrator capacitor, and a weak hold at the replica of dio, where the loop locks vc1
 cvc1 out vdd 80p
-vhold hold 0 0.55
+ehold hold 0 rep 0 1
 rhold hold out 1meg
 
 * each booster input closes its loop at dc through lp or ln and is driven in ac through cp or cn
@@ -36,7 +36,7 @@ vtp tp 0 dc 0 ac 1
 ln inn senn 1e6
 cn senn tn 1
 vtn tn 0 dc 0 ac 0
-xdut vdd 0 inp inn senp senn ch chb chq chqb ib out cb_core
+xdut vdd 0 inp inn senp senn ch chb chq chqb ib out rep cb_core
 
 .control
 save i(vib)

@@ -5,7 +5,7 @@ cb operating point at the bridge's peak current
 vdd vdd 0 {vdd}
 
 * bias from the bias cell, its ring output into a copy of the ring's input diode
-xbias vdd 0 vdd ready ibcb ibring bias
+xbias vdd 0 vdd ready ibcb ibring rep bias
 vib ibcb ib 0
 xmring ibring ibring 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vch ch 0 {vdd}
@@ -17,7 +17,7 @@ vout out 0 {0.555 + (vdd - 1.08) * 0.045 / 0.24}
 ip 0 inp 0
 in 0 inn 0
 vcell vdd vcell 0
-xdut vcell 0 inp inn ch chb chq chqb ib out cb
+xdut vcell 0 inp inn ch chb chq chqb ib out rep cb
 
 .control
 * cell supply with no bridge current, vc1 at mid-window

@@ -1,27 +1,35 @@
 ring oscillator frequency over the vc2 window
 .include ../spice/ring.spice
+.include ../spice/bias.spice
+.include ../spice/cb.spice
 
-.param vc=0.555 iv=0
+* vc is vc2's offset from vmid, the replica level at the middle of the window
+.param vc=0 iv=0
 
 * supplies, bias and logic inputs
 vsup vdd 0 {vdd}
 vload vddl 0 {vdd}
-vbias vddi 0 {vdd}
-iib vddi ib 0.5u
+* bias from the bias cell, and the buffer with its choppers static for its replica of dio (rep)
+xbias vdd 0 vdd bready ibcb ib rep bias
+xcb vdd 0 cbp cbn vdd 0 vdd 0 ibcb cbo rep cb
+ecbo cbo 0 vmid 0 1
+* the buffer's floating inputs start near their level, where plain newton from zero diverged
+.nodeset v(cbp)=0.2 v(cbn)=0.2
 ven enx 0 pulse(0 {vdd} 0.2u 2n 2n 1 2)
 ren enx en 10k
 vrdy rdyx 0 pulse(0 {vdd} 2u 2n 2n 1 2)
 rrdy rdyx ready 10k
 
 * control voltage through the integrator impedance, held on 80 pF to vdd
-vvc vcx 0 {vc}
+evm vmx 0 vmid 0 1
+vvc vcx vmx {vc}
 rvc vcx vc2 20k
 cint vc2 vdd 80p
 
 * vmid probe current for its source impedance
 ivm 0 vmid {iv}
 
-xring vdd 0 en ready vc2 ib vmid tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 ring
+xring vdd 0 en ready vc2 ib rep vmid tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 ring
 
 * divider and combiner gates, equal on every tap
 xl0n l0 tap0 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -49,7 +57,7 @@ let levels = vector(7)
 let freqs = vector(7)
 let edges = 0
 let keep = vector(4)
-set values = ( 0.35 0.40 0.48 0.555 0.63 0.71 0.76 )
+set values = ( -0.2 -0.15 -0.075 0 0.075 0.15 0.2 )
 let idx = 0
 
 foreach lev $values
@@ -83,14 +91,14 @@ foreach lev $values
   let idx = idx + 1
 end
 
-let f_vc2_0p35 = freqs[0]
-let f_vc2_0p40 = freqs[1]
-let f_vc2_0p48 = freqs[2]
-let f_vc2_0p555 = freqs[3]
-let f_vc2_0p63 = freqs[4]
-let f_vc2_0p71 = freqs[5]
-let f_vc2_0p76 = freqs[6]
-print f_vc2_0p35 f_vc2_0p40 f_vc2_0p48 f_vc2_0p555 f_vc2_0p63 f_vc2_0p71 f_vc2_0p76
+let f_off_m200mv = freqs[0]
+let f_off_m150mv = freqs[1]
+let f_off_m75mv = freqs[2]
+let f_off_0mv = freqs[3]
+let f_off_p75mv = freqs[4]
+let f_off_p150mv = freqs[5]
+let f_off_p200mv = freqs[6]
+print f_off_m200mv f_off_m150mv f_off_m75mv f_off_0mv f_off_p75mv f_off_p150mv f_off_p200mv
 
 let idd_ua = -keep[0]*1e6
 let kvco_per_v = (freqs[2]-freqs[4])/(0.15*freqs[3])
@@ -100,7 +108,7 @@ print kvco_per_v
 print vmid
 print edges
 
-* vc2 for each lock frequency, -1 when out of reach
+* vc2 offset from vmid for each lock frequency, -1 when out of reach
 let targets = vector(3)
 let targets[0] = 1.00e6
 let targets[1] = 1.63e6
@@ -119,13 +127,13 @@ while j < 3
   end
   let j = j + 1
 end
-let vc2_1p00mhz = found[0]
-let vc2_1p63mhz = found[1]
-let vc2_0p61mhz = found[2]
-print vc2_1p00mhz vc2_1p63mhz vc2_0p61mhz
+let off_1p00mhz = found[0]
+let off_1p63mhz = found[1]
+let off_0p61mhz = found[2]
+print off_1p00mhz off_1p63mhz off_0p61mhz
 
 * vmid source impedance, by a small probe current with the ring running
-alterparam vc = 0.555
+alterparam vc = 0
 alterparam iv = 0
 reset
 tran 5n 4u

@@ -252,5 +252,64 @@ Each ring search run started with ``uic`` and waited for ready, several microsec
 ready waited for the rail trip, so the ring runs start from the operating point with one edge set by
 ``.ic`` and last 6 us. The secant search for the ring level did not converge on the flat end of the
 ring's curve, where about 50 ppm of run-to-run jitter hides a 0.3 mV step, so it also stops within
-100 ppm of frequency and has a coarse level at 0.32 V. The first start deck stopped with 'timestep
+100 ppm of frequency. Its coarse levels run from 0.42 to 0.82 V, since the lock level follows the
+replica of dio. With the buffer in the ring's deck for its replica level, the operating point at tt
+and 1.32 V with VC2 at 0.62 V met a NaN iterate that neither gmin nor source stepping recovered (the
+buffer's inputs float at DC behind their booster loops), so each search takes rep from one operating
+point of the bias cell and the buffer, with its inputs set near 0.2 V, and holds it in the ring runs. The first start deck stopped with 'timestep
 too small' at ss_cold at the ready release, and runs clean with trtol 1.
+
+Lock level on a replica of dio
+------------------------------
+
+The buffer now carries a replica of its mirror diode (``rep``), and the ring's mid-window follower
+copies it to vmid, so VC1 locks within the V-to-I pair's steering offset of dio. A one-finger
+replica fed from the bias core sat 125 to 220 mV below dio and drifted 34 mV between supply ends at
+tt: the core's current rises 25 % from 1.08 to 1.32 V while the degenerated sinks rise 10 %. A copy
+of a sink finger on the buffer's own bias diode, but with its drain at the replica's 0.5 to 0.8 V,
+still drew 23 % more than a sink finger and rose 16 %, because the sinks' drains sit near 0.18 V.
+The replica is therefore two sink fingers under one-finger copies of the boosted cascodes (one on
+each booster output, so both keep equal loads) feeding two mirror fingers, with the resistor lengths
+set for the same resistance a finger including the contact ends. Operating points at the three
+corners, choppers static, put it 4 to 6 mV above dio and moving less than 0.9 mV between supply
+ends. While EN is low the bias cell's keep-alive sink holds it within 11 mV of its running level,
+which adds about 0.5 uA of standby (3.23 uA at tt, bias_dc bench by signoff sim at tt).
+
+The first follower took equal currents in both level-shift branches but kept the old 1 um PMOS
+diode against the 8 um output device, so vmid sat 38 mV below rep at ff_hot. The PMOS diode is now
+1.5 times smaller than the output device, as the NMOS pair is, and vmid stays within 8 mV of rep.
+With the ring at a fixed offset from vmid its frequency still moves -10 % at tt, +2.4 % at ss_cold
+and -12 % at ff_hot from 1.08 to 1.32 V, so the lock offset, and with it VC1 - dio, moves about
+20 mV between supply ends (ring, bias cell and buffer in one hand deck at each corner). That term
+belongs to the supply design.
+
+Start-up with the replica level
+-------------------------------
+
+The notes below come from hand runs of the start bench and variants of it by a helper during this
+change, with six to eight other runs on the machine. ngspice prints nothing on its first
+``rusage cputime`` call, so each time in the earlier start logs belonged to the case before it, and
+the deck now calls it once before the first case.
+
+The zero-current start at ff_hot failed in the CI run at commit dd91e0c with the ring 15 % slow at
+the end of the run. VC1 follows a 0.1 us supply step through its 80 pF to vdd and had to come down
+0.85 V to the old vmid (0.475 V), and 21 mV was left at ready. With vmid on the replica (0.827 V at
+1.32 V) VC1 is within 1 mV of vmid at ready and the ring ends 2.6 % slow.
+
+On the 1 ms ramp the preset releases a few microseconds after the rail trip, and VC2, held on its
+capacitors to vdd with the loop open, then rises 1 V a volt of rail while vmid rises about 0.9 V a
+volt. At 95 % of the rail VC2 sits 35 mV above vmid at tt and 32 mV at ff_hot, and the ring runs
+18.9 and 12.5 % slow. About 20 mV of it is the bias core's current rising 15 % from 0.86 to 1.2 V at
+tt, because the drain of xmn2 sits on pg. At ss_cold the preset switch is nearly off at the 0.91 V
+trip, VC2 is 38 mV above vmid at ready and 77 mV above it at 95 % of the rail, and the ring runs
+37.5 % slow. Neither a longer bias core (its supply rise cut from 10.7 to 3.9 % in DC sweeps at
+ff_hot) nor ideal bias currents (11 mV left at ff_hot) closes this alone, so the start row stays
+open. These figures come from a variant of the bench that held the ring on a separate enable until
+944 us to save time, which the committed bench does not do.
+
+At 0.54 V and -40 C the ring's hold device cannot keep its first node against the last stage, so on
+the 1 ms ramp the ring oscillates slowly between about 0.43 and 0.65 V of rail, which costs about
+26 000 of that run's 65 000 time points at ss_cold. Ready still releases exactly one edge once the
+rail is up. At the EN edge the keep-alive sink turns off at once while the buffer's boosters take
+about 1 us to start, so rep jumps by about 150 mV for that microsecond, and the level held with the
+ring's vmid boost on sits 3 to 4.5 mV above the running level.

@@ -181,8 +181,12 @@ that has not been made yet is marked so.
      - dio follows vdd while VC1 stays where the ring needs it, so the buffer's output conductance
        gives 7915 ppm between supply ends.
      - supply, and the ff_hot lock
-     - Not done yet: vmid becomes a replica of dio, so VC1 locks near dio.
-     - Detector and supply benches; open with the supply and lock rows.
+     - The buffer carries a replica of dio (two sink fingers under cascode copies feeding two mirror
+       fingers), and the ring's follower copies it to vmid, so VC1 locks near dio. The replica
+       stays within 0.9 mV of dio between supply ends; the lock offset still moves about 20 mV,
+       because the ring's frequency at a fixed steering moves with the supply.
+     - The lock bench at ff_hot (VC1 at 0.817 V); the supply and detector benches, with the supply
+       row still on the pending list.
    * - 25
      - The buffer's input impedance moves with the supply and moves the centre 758 ppm.
      - supply
@@ -224,8 +228,10 @@ that has not been made yet is marked so.
        bias cell's 10 uA branches.
      - lock_ratio and code at ff_hot
      - The buffer's degeneration, booster reference and booster loads were reworked, which brings
-       the open-loop error to about -1.8 %. The rest comes from VC1 sitting below dio (fault 24).
-     - ``benches/cb_dc.sp`` at ff_hot; the lock bench at ff_hot (still low, on the pending list).
+       the open-loop error to about -1.8 %. The rest came from VC1 sitting below dio, which the
+       replica lock level of fault 24 removes.
+     - ``benches/cb_dc.sp`` at ff_hot; the lock bench at ff_hot (0.9956 of 4 f0, lock 48.1 us
+       after EN, by signoff sim during this change).
    * - 32
      - A 300 us run at three corners and six near-lock supply runs do not fit in CI.
      - CI time
@@ -256,8 +262,9 @@ that has not been made yet is marked so.
    * - 36
      - A crossover of 18 kHz at ff_hot 1.32 V leaves 58 degrees of margin.
      - fll_pm
-     - Not done yet: the ring's gain is 4.7 to 4.9 a volt at every corner, so the crossover follows
-       the detector gain, about 11 kHz at tt, 14 to 18 kHz at ss_cold and 7 to 9 kHz at ff_hot.
+     - Not done yet: the ring's gain is 4.6 to 6.2 a volt at every corner, so the crossover follows
+       the detector gain, about 12 to 16 kHz at tt, 17 to 24 kHz at ss_cold and 7 to 8 kHz at
+       ff_hot. A V-to-I whose gain rises as the bridge slows is being designed.
      - The loop bench is not built yet; on the pending list (crossover, fll_pm).
    * - 37
      - A 32 us window at ff_hot holds only 176 counts.

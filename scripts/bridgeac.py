@@ -7,7 +7,8 @@ import measure
 import openloop
 import spicerun
 
-VC1 = 0.55
+# VC1 held at the replica of the buffer's mirror diode, where the loop locks it
+VC1 = None
 
 
 def fixture(vdd, netlist, vc1=VC1):
@@ -23,8 +24,8 @@ def fixture(vdd, netlist, vc1=VC1):
         "vmp bp bpi 0",
         "vmn bn bni 0",
         openloop.bias_lines(netlist),
-        f"vvc1 vc1 0 {vc1:.6f}",
-        "xcb vdd 0 bpi bni vdd 0 vdd 0 ib vc1 cb",
+        "evc1 vc1 0 rep 0 1" if vc1 is None else f"vvc1 vc1 0 {vc1:.6f}",
+        "xcb vdd 0 bpi bni vdd 0 vdd 0 ib vc1 rep cb",
     ])
 
 

@@ -2,8 +2,6 @@
 that end: its gain, which must be positive, and the change of its zero between the ends in degrees
 of the bridge's temperature slope."""
 
-import math
-import os
 import resource
 import sys
 from pathlib import Path
@@ -15,7 +13,6 @@ import nearlock  # noqa: E402
 import openloop  # noqa: E402
 import spicerun  # noqa: E402
 
-STEP_K = 5.0
 OFFSET = 0.01
 
 
@@ -37,20 +34,8 @@ def zero_ratio(fast, slow, offset=OFFSET):
 
 
 def main():
-    env = spicerun.environment()
-    folder, temp, vdd = env["folder"], env["temp"], env["vdd"]
-    ends = {"low": float(os.environ["SIGNOFF_VLOW"]), "high": float(os.environ["SIGNOFF_VHIGH"])}
-
-    _, f_hot, f_cold = bridgeac.centres(env, folder, vdd, (temp, temp + STEP_K, temp - STEP_K))
-    slope = (math.log(f_hot) - math.log(f_cold)) / (2 * STEP_K)
-
-    # one ngspice at a time, because signoff counts a command bench as one core
-    found = {label: supply_end(env, folder, volts, label) for label, volts in ends.items()}
-
+    _, slope, found = nearlock.supply_ends(spicerun.environment(), supply_end)
     for label, result in found.items():
-        print(f"f0_{label}_khz = {result['f0'] * 1e-3:.4f}")
-        print(f"ib_{label}_ua = {result['bias'] * 1e6:.4f}")
-        print(f"vc1_{label} = {result['level']:.4f}")
         print(f"fast_{label}_na = {result['fast'] * 1e9:.4f}")
         print(f"slow_{label}_na = {result['slow'] * 1e9:.4f}")
         print(f"gain_{label}_ua = {result['gain'] * 1e6:.4f}")

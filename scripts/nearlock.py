@@ -1,17 +1,21 @@
 """The ring alone at fixed VC2 levels, the search for the level that gives a target frequency, and
 the whole sensor run closed loop from that level."""
 
+import math
+import os
 from pathlib import Path
 
 import numpy as np
 
+import bridgeac
 import measure
 import openloop
 import rawfile
 import spicerun
 
 ROOT = Path(__file__).resolve().parents[1]
-SEARCH_LEVELS = (0.32, 0.42, 0.52, 0.62, 0.72)
+# the lock level sits near the replica of dio, 0.55 to 0.84 V over corners and supply ends
+SEARCH_LEVELS = (0.42, 0.52, 0.62, 0.72, 0.82)
 SEARCH_S = 6e-6
 SEARCH_SETTLE_S = 1.5e-6
 LEVEL_TOLERANCE = 0.3e-3
@@ -23,11 +27,40 @@ CLOSED_S = 120e-6
 DRIFT_WINDOW_S = 10e-6
 DRIFT_LIMIT = 60e-6
 STAGES = 9
+STEP_K = 5.0
+
+
+_replica_levels = {}
+
+
+def replica_level(env, folder, vdd):
+    """The buffer's replica of its mirror diode (rep), which sets vmid, from an operating point of the
+    bias cell and the buffer with its choppers static; one run for each folder and supply."""
+    key = (str(folder), vdd)
+    if key not in _replica_levels:
+        name = f"replica_{vdd:.3f}".replace(".", "p")
+        text = Path(env["netlist"]).read_text()
+        body = "\n".join([
+            name, f".include {env['header']}", f".include {env['netlist']}",
+            f"vsup vdd 0 {vdd}",
+            "xbias vdd 0 vdd ready ibcb ibring rep bias",
+            openloop.ring_bias_load(text),
+            "xcb vdd 0 cbp cbn vdd 0 vdd 0 ibcb cbo rep cb",
+            "ecbo cbo 0 rep 0 1",
+            f".nodeset v(cbp)={openloop.BRIDGE_LEVEL} v(cbn)={openloop.BRIDGE_LEVEL}",
+            ".control", "set num_threads=1", "op", "print v(rep)", ".endc", ".end"]) + "\n"
+        _replica_levels[key] = spicerun.printed(spicerun.run(folder, name, body), "v(rep)")
+    return _replica_levels[key]
 
 
 def ring_frequencies(env, folder, vdd, levels, name):
     """Frequency of the ring alone, biased by the bias cell and enabled, at each VC2 level; None
-    where the ring is too slow to give two rising edges in the run."""
+    where the ring is too slow to give two rising edges in the run.
+
+    rep is held at the buffer's replica level, because the ring's operating point with the buffer
+    in the deck met NaN iterates (tt, 1.32 V) that no gmin or source stepping recovered.
+    """
+    replica = replica_level(env, folder, vdd)
     control = []
     for index, level in enumerate(levels):
         control += [f"alter vvc2 dc = {level:.6f}", f"tran 2n {SEARCH_S:.3e} 0 20n",
@@ -37,11 +70,12 @@ def ring_frequencies(env, folder, vdd, levels, name):
     body = "\n".join([
         name, f".include {env['header']}", f".include {env['netlist']}",
         f"vsup vdd 0 {vdd}",
-        "xbias vdd 0 vdd ready ibcb ibring bias",
+        "xbias vdd 0 vdd ready ibcb ibring 0 bias",
         "xlcb ibcb ibcb 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        f"vrep rep 0 {replica:.6f}",
         "vvc2 vc2x 0 0.55",
         "rvc2 vc2x vc2 10k",
-        "xring vdd 0 vdd ready vc2 ibring vmid t0 t1 t2 t3 t4 t5 t6 t7 t8 ring",
+        "xring vdd 0 vdd ready vc2 ibring rep vmid t0 t1 t2 t3 t4 t5 t6 t7 t8 ring",
         *(f"cl{k} t{k} 0 4f" for k in range(STAGES)),
         f".ic {ring_ic}",
         ".control", "set num_threads=1", *control, ".endc", ".end"]) + "\n"
@@ -136,3 +170,19 @@ def closed_loop_frequency(folder, name, vdd):
     last = measure.mean_frequency(time, tap, vdd / 2, stop - DRIFT_WINDOW_S, stop)
     before = measure.mean_frequency(time, tap, vdd / 2, stop - 2 * DRIFT_WINDOW_S, stop - DRIFT_WINDOW_S)
     return last, last / before - 1
+
+
+def supply_ends(env, search):
+    """The bridge's temperature slope at the corner, and search(env, folder, vdd, label) at each supply
+    end, whose result gives f0, bias and level. The ends run one after the other, because signoff
+    counts a command bench as one core."""
+    folder, temp = env["folder"], env["temp"]
+    ends = {"low": float(os.environ["SIGNOFF_VLOW"]), "high": float(os.environ["SIGNOFF_VHIGH"])}
+    _, f_hot, f_cold = bridgeac.centres(env, folder, env["vdd"], (temp, temp + STEP_K, temp - STEP_K))
+    slope = (math.log(f_hot) - math.log(f_cold)) / (2 * STEP_K)
+    found = {label: search(env, folder, volts, label) for label, volts in ends.items()}
+    for label, result in found.items():
+        print(f"f0_{label}_khz = {result['f0'] * 1e-3:.4f}")
+        print(f"ib_{label}_ua = {result['bias'] * 1e6:.4f}")
+        print(f"vc1_{label} = {result['level']:.4f}")
+    return ends, slope, found

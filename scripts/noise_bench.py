@@ -31,9 +31,10 @@ def fixture(vdd, netlist):
         f"vsup vdd 0 {vdd}",
         "xbr lp0 lp1 lp2 ln0 ln1 ln2 bp bn 0 bridge",
         openloop.bias_lines(netlist),
-        "xcb vdd 0 bp bn vdd 0 vdd 0 ib out cb",
+        "xcb vdd 0 bp bn vdd 0 vdd 0 ib out rep cb",
         "vout out vc1 0",
-        "vvc1 vc1 0 0.55",
+        # the loop locks vc1 near the replica of the mirror diode
+        "evc1 vc1 0 rep 0 1",
         "hsense sense 0 vout 1meg",
     ])
 

@@ -14,8 +14,6 @@ SETTLE_PERIODS = 4
 AVERAGE_PERIODS = 1
 RING_BIAS_PORT = 5
 BRIDGE_LEVEL = 0.2
-# the ring's own taps rise in about 1 ns from 20 to 80 % at tt
-TAP_EDGE = 1e-9
 
 
 def subckt(text, name):
@@ -54,13 +52,47 @@ def ring_bias_load(text, node="ibring"):
     return "\n".join(copies)
 
 
+def tap_buffers(text, ring, vdd, taps):
+    """Ring taps from the ring cell's own tap buffers, each driven at its stage node by an ideal source
+    that slews over one stage delay, as a starved stage does.
+
+    The divider clocked from ideal 1 ns edges through 200 ohm met NaN iterates at its tap 0 edges; the
+    real buffers give it the edges and source impedance of the whole circuit.
+    """
+    ports, lines = subckt(text, "ring")
+    vdd_port, vss_port = ports[0], ports[1]
+    period = 1.0 / ring
+    slew = period / 18
+    out = []
+    for k in taps:
+        stage, middle, tap = f"n{k}", f"b{k}", f"tap{k}"
+        devices = [line.split() for line in lines if line.split()[0].lower().startswith("x")]
+        chosen = [fields for fields in devices
+                  if fields[1] in (middle, tap) and fields[2] in (stage, middle) and "mos" in " ".join(fields[5:6])]
+        if len(chosen) < 4:
+            raise measure.MeasureError(f"no two-stage buffer from {stage} to {tap} in the ring cell")
+        rename = {stage: f"node{k}", middle: f"buf{k}", tap: tap, vdd_port: "vdd", vss_port: "0"}
+        for fields in chosen:
+            nets = [rename.get(net, net) for net in fields[1:5]]
+            unknown = [net for net in nets if net not in rename.values()]
+            if unknown:
+                raise measure.MeasureError(f"tap buffer device {fields[0]} reaches {unknown}")
+            out.append(" ".join([f"{fields[0]}_copy", *nets, *fields[5:]]))
+        # node k crosses mid-rail k/18 of a period after node 0, plus half a period for odd k
+        centre = (k / 18 + (0.5 if k % 2 else 0.0)) % 1.0 * period
+        start = (centre - slew / 2) % period
+        out.append(f"vnode{k} node{k} 0 pulse(0 {vdd} {start:.6e} {slew:.6e} {slew:.6e} "
+                   f"{period / 2 - slew:.6e} {period:.6e})")
+    return "\n".join(out)
+
+
 def bias_lines(netlist, cb_bias="ib"):
     """The bias cell enabled, its ring output loaded as the ring loads it, its buffer output into cb_bias."""
     text = Path(netlist).read_text()
     if not re.search(r"(?im)^\.subckt\s+bias\s", text):
         raise measure.MeasureError(f"{netlist}: no bias cell; the bench must list it among its cells")
     return "\n".join([
-        "xbias vdd 0 vdd ready ibcb ibring bias",
+        "xbias vdd 0 vdd ready ibcb ibring rep bias",
         ring_bias_load(text),
         f"vib ibcb {cb_bias} 0",
     ])
@@ -72,12 +104,12 @@ def detector_deck(env, vdd, ring, vc1, name):
     return "\n".join([
         name, f".include {env['header']}", f".include {env['netlist']}",
         f"vsup vdd 0 {vdd}",
-        spicerun.tap_sources(ring, vdd, taps=(0, 1, 8), edge=TAP_EDGE),
+        tap_buffers(Path(env["netlist"]).read_text(), ring, vdd, (0, 1, 8)),
         "xdiv vdd 0 tap0 tap1 tap8 q0 q1 chop legm leg0 legp divider",
         "xdrv vdd 0 chop legm leg0 legp dp0 dp1 dp2 dn0 dn1 dn2 ch chb chq chqb drivers",
         "xbr dp0 dp1 dp2 dn0 dn1 dn2 bp bn 0 bridge",
         bias_lines(env["netlist"]),
-        "xcb vdd 0 bp bn ch chb chq chqb ib out cb",
+        "xcb vdd 0 bp bn ch chb chq chqb ib out rep cb",
         "vout out vc1 0",
         f"vvc1 vc1 0 {vc1:.6f}",
         # plain newton from zero can meet a singular pivot at the bridge's series node, which hangs on

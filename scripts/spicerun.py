@@ -62,20 +62,6 @@ def top_cell():
     return text[: end + len(".ends kitwienfll")]
 
 
-def tap_sources(frequency, vdd, taps=range(9), edge=100e-12, impedance=200):
-    """Ideal ring taps through a source impedance: tap k rises k/18 of a period after tap 0,
-    plus half a period for odd k, as in a nine-stage inverting ring with one edge."""
-    period = 1.0 / frequency
-    lines = []
-    for k in taps:
-        delay = (k / 18 + (0.5 if k % 2 else 0.0)) % 1.0 * period
-        lines.append(f"vtap{k} tapx{k} 0 pulse(0 {vdd} {delay:.6e} {edge:.3e} {edge:.3e} "
-                     f"{period / 2 - edge:.6e} {period:.6e})")
-        lines.append(f"rtap{k} tapx{k} tap{k} {impedance}")
-    return "\n".join(lines)
-
-
-
 def guarded(main, label, *args):
     """Run a bench's main; a failed measurement, simulation or file ends it with exit 1 and the reason."""
     try:

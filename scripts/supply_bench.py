@@ -5,7 +5,6 @@ at the level the ring alone needs for that frequency. With SUPPLY_LOOP=1 the who
 closed loop from each end's lock level, which costs hours."""
 
 import concurrent.futures
-import math
 import os
 import resource
 import sys
@@ -18,7 +17,6 @@ import nearlock  # noqa: E402
 import openloop  # noqa: E402
 import spicerun  # noqa: E402
 
-STEP_K = 5.0
 RATIO_START = (0.995, 1.005)
 RATIO_TOLERANCE = 20e-6
 RATIO_BOUNDS = (0.9, 1.1)
@@ -55,19 +53,9 @@ def closed_loop(env, folder, vdd, level, label):
 
 def main():
     env = spicerun.environment()
-    folder, temp, vdd = env["folder"], env["temp"], env["vdd"]
-    ends = {"low": float(os.environ["SIGNOFF_VLOW"]), "high": float(os.environ["SIGNOFF_VHIGH"])}
-
-    _, f_hot, f_cold = bridgeac.centres(env, folder, vdd, (temp, temp + STEP_K, temp - STEP_K))
-    slope = (math.log(f_hot) - math.log(f_cold)) / (2 * STEP_K)
-
-    # one ngspice at a time, because signoff counts a command bench as one core
-    found = {label: lock_search(env, folder, volts, label) for label, volts in ends.items()}
-
+    folder = env["folder"]
+    ends, slope, found = nearlock.supply_ends(env, lock_search)
     for label, result in found.items():
-        print(f"f0_{label}_khz = {result['f0'] * 1e-3:.4f}")
-        print(f"ib_{label}_ua = {result['bias'] * 1e6:.4f}")
-        print(f"vc1_{label} = {result['level']:.4f}")
         print(f"runs_{label} = {len(result['runs'])}")
         for index, (ratio, nanoamps) in enumerate(result["runs"]):
             print(f"note: {label} run {index}: ratio {ratio:.6f}, {nanoamps:+.3f} nA into VC1")

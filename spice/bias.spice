@@ -1,4 +1,4 @@
-.subckt bias vdd vss en ready ibcb ibring
+.subckt bias vdd vss en ready ibcb ibring irep
 * beta multiplier in weak inversion, 0.2 uA a branch: i = n ut ln(4) / r
 xmn1 ng ng vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * four unit devices, so the 4:1 ratio holds under mismatch
@@ -29,6 +29,12 @@ xso2 ibring enb oring vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 * an eighth of the ring current stays on while en is low, so that the ring's
 * mid-window level keeps driving the integrator's preset
 xmo2t ibring pg vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* keep-alive sink for the buffer's replica of dio while en is low, sized so that rep sits within 11 mv of
+* its running level at every corner and supply end; off while en is high, where two sink-finger copies of
+* the buffer's bias feed the replica and follow the supply as the sinks do
+xmo3 orep ng vss vss sg13_lv_nmos w=7.6u l=1u ng=1 as=2.584p ad=2.584p ps=15.88u pd=15.88u
+xso3 irep enb orep vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * start-up: a few nA pull up sense, which twice the core current pulls down
 xmsu sense vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -1,10 +1,10 @@
-.subckt cb vdd vss inp inn ch chb chq chqb ib out
-xcore vdd vss inp inn inp inn ch chb chq chqb ib out cb_core
+.subckt cb vdd vss inp inn ch chb chq chqb ib out rep
+xcore vdd vss inp inn inp inn ch chb chq chqb ib out rep cb_core
 .ends cb
 
 * the booster inputs (senp, senn) have pins of their own so that the boost bench
 * can open the booster loops on this netlist; cb ties them to inp and inn
-.subckt cb_core vdd vss inp inn senp senn ch chb chq chqb ib out
+.subckt cb_core vdd vss inp inn senp senn ch chb chq chqb ib out rep
 
 * bias diode, one 1 um finger
 * 25 mV of degeneration at 0.5 uA, because the drop grows with the bias cell's current and takes headroom at ff_hot
@@ -98,6 +98,22 @@ xmq2x m2 chq pa vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xmkx dio vbc pa vdd sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmko out vbc pb vdd sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
+* replica of dio, the level that the loop locks vc1 to (the ring's mid-window level follows it), so that the
+* output conductance sees no drift of vc1 - dio with the supply
+* two sink fingers, each under a one-finger copy of a cascode, one on ga and one on gb so that both booster
+* loads stay equal; the cascodes hold the sinks' drains near the bridge level as on the real sinks, where
+* an uncascoded copy at 0.5 to 0.8 v drew 23 % more and rose 16 % against the sinks' 10 % from 1.08 to 1.32 v
+xrs1 srs1 vss vss rhigh w=0.5u l=16.17u
+xms1 drs1 ib srs1 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk1 rep ga drs1 vss sg13_lv_nmos w=1.818u l=1u ng=1 as=0.618p ad=0.618p ps=4.32u pd=4.32u
+xrs2 srs2 vss vss rhigh w=0.5u l=16.17u
+xms2 drs2 ib srs2 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk2 rep gb drs2 vss sg13_lv_nmos w=1.818u l=1u ng=1 as=0.618p ad=0.618p ps=4.32u pd=4.32u
+* two mirror fingers at the two sink fingers' current, with two fingers' share of the mirror's degeneration
+* (the resistor lengths hold the per-finger resistance with the contact ends counted), body at vdd as on the mirror
+xrr vdd srr vss rhigh w=0.5u l=8.04u
+xmr rep rep srr vdd sg13_lv_pmos w=1.4546u l=1.25u ng=2 as=0.2909p ad=0.2909p ps=2.4u pd=2.4u
+
 * estimated wire loads
 cwire_inp inp vss 5f
 cwire_inn inn vss 5f
@@ -105,5 +121,6 @@ cwire_ga ga vss 3f
 cwire_gb gb vss 3f
 cwire_dio dio vss 5f
 cwire_out out vss 5f
+cwire_rep rep vss 2f
 
 .ends cb_core

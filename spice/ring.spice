@@ -1,4 +1,4 @@
-.subckt ring vdd vss en ready vc2 ib vmid tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
+.subckt ring vdd vss en ready vc2 ib rep vmid tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 
 * enable and release logic
 xlan1 runb en lmid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -47,16 +47,19 @@ xmnd vbn vbn vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u 
 xcbp vbp vdd cap_cmim w=20u l=20u
 xcbn vbn vss cap_cmim w=20u l=20u
 
-* mid-window level
-* fed from the tail bias, because narrow short mirrors of ib spread 7:1 over corners
+* mid-window level, a class-ab follower of rep, the buffer's replica of its mirror diode, so that vc1 locks
+* near dio (the buffer's output conductance then carries no supply drift)
+* gn = rep + vgs and gp = rep - vsg, by equal currents in and out of rep, so that the replica's current
+* stays that of its sink fingers; fed from the tail bias, because narrow short mirrors of ib spread 7:1 over corners
 xmq3 vnq vpt vdd vdd sg13_lv_pmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xmnq vnq vnq vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmq1 gn vpt vdd vdd sg13_lv_pmos w=0.55u l=1u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
-xmnr gn gn xref vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* long pmos diode with its body at vdd, about 0.55 v at 40 na
-xmref2 vss vss xref vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpr gp gp xref vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmq2 gp vnq vss vss sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmq1 gn vpt vdd vdd sg13_lv_pmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnr gn gn rep vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* xmpf is 1.5 times this device as xmnf is 1.5 times xmnr, so that with equal currents in both branches
+* vmid sits at rep; a 1 um device here put vmid 38 mv below rep at ff_hot
+xmpr gp gp rep vdd sg13_lv_pmos w=5.333u l=1u ng=1 as=1.813p ad=1.813p ps=11.35u pd=11.35u
+* the same size as xmnq, so that it sinks what xmq1 sources
+xmq2 gp vnq vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnf vdd gn vmid vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmpf vss gp vmid vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * nine times the follower current while the ring is held, so that vmid settles 80 pF

@@ -12,15 +12,22 @@ import detector_bench  # noqa: E402
 import measure  # noqa: E402
 import openloop  # noqa: E402
 
-RING = """* cells
-.subckt ring vdd vss en ready vc2 ib vmid tap0 tap1
+RING_HEAD = """* cells
+.subckt ring vdd vss en ready vc2 ib rep vmid tap0 tap1 tap8
 xmib ib ib vss vss sg13_lv_nmos w=4u l=0.3u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmoff ib enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcib ib vss cap_cmim w=10u l=10u
 xmref vbp ib nref vss sg13_lv_nmos w=2.2u l=2u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
-.ends ring
-.subckt bias vdd vss en ready ibcb ibring
+"""
+# the tap buffers of taps 0, 1 and 8: a long-channel inverter, then the output inverter
+TAP_BUFFERS = "".join(
+    f"xbp{k} b{k} n{k} vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1\n"
+    f"xbn{k} b{k} n{k} vss vss sg13_lv_nmos w=0.15u l=2u ng=1\n"
+    f"xop{k} tap{k} b{k} vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1\n"
+    f"xon{k} tap{k} b{k} vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1\n" for k in (0, 1, 8))
+RING = RING_HEAD + TAP_BUFFERS + """.ends ring
+.subckt bias vdd vss en ready ibcb ibring irep
 .ends bias
 """
 
@@ -130,7 +137,7 @@ def test_bias_lines_need_the_bias_cell(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(RING)
     lines = openloop.bias_lines(netlist).split("\n")
-    assert lines[0] == "xbias vdd 0 vdd ready ibcb ibring bias"
+    assert lines[0] == "xbias vdd 0 vdd ready ibcb ibring rep bias"
     assert lines[-1] == "vib ibcb ib 0"
     netlist.write_text(RING.replace(".subckt bias", ".subckt bios"))
     with pytest.raises(measure.MeasureError, match="no bias cell"):
@@ -156,10 +163,31 @@ def test_detector_deck_keeps_trtol_and_takes_the_bias_cell(tmp_path):
     env = {"header": tmp_path / "header.spice", "netlist": netlist}
     deck = openloop.detector_deck(env, 1.08, 1.0e6, 0.55, "det").split("\n")
     assert ".option trtol=1" in deck
-    assert "xbias vdd 0 vdd ready ibcb ibring bias" in deck
-    assert "xcb vdd 0 bp bn ch chb chq chqb ib out cb" in deck
+    assert "xbias vdd 0 vdd ready ibcb ibring rep bias" in deck
+    assert "xcb vdd 0 bp bn ch chb chq chqb ib out rep cb" in deck
     assert "vvc1 vc1 0 0.550000" in deck
     assert not any(line.startswith("iib") for line in deck)
+    assert "xop0_copy tap0 buf0 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1" in deck
+    assert not any(line.startswith("vtap") for line in deck)
+
+
+# taps through the ring's own buffers
+
+def test_tap_buffers_copy_each_buffer_and_drive_its_stage_node():
+    lines = openloop.tap_buffers(RING, 1.0e6, 1.2, (0, 8)).split("\n")
+    assert "xbn8_copy buf8 node8 0 0 sg13_lv_nmos w=0.15u l=2u ng=1" in lines
+    sources = [line for line in lines if line.startswith("vnode")]
+    assert len(sources) == 2 and len(lines) == 10
+    # stage 8 crosses mid-rail 8/18 of a period after stage 0, each slewing over a stage delay
+    fields = sources[1].replace("pulse(", "").replace(")", "").split()
+    start, slew = float(fields[5]), float(fields[6])
+    assert slew == pytest.approx(1e-6 / 18)
+    assert start + slew / 2 == pytest.approx(8 / 18 * 1e-6)
+
+
+def test_tap_buffers_fail_without_a_buffer():
+    with pytest.raises(measure.MeasureError, match="no two-stage buffer"):
+        openloop.tap_buffers(RING, 1.0e6, 1.2, (2,))
 
 
 def test_secant_stops_on_a_value_within_its_y_tolerance():
