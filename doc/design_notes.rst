@@ -176,8 +176,14 @@ starts from zero, where the sinks are off and the bridge's middle nodes reach DC
 270 kohm of rsil into a node with no conductance. The measurement code still treats the warning as a
 failed run. A ``.nodeset`` of the bridge outputs at 0.2 V, near the sinks' operating level, removes
 it. One mismatch sample at tt (sample 1) then stopped with 'timestep too small' at a tap 0 edge, at
-5.6 us with 100 ps tap edges and at 8.1 us with 1 ns edges, at trtol 1. It is the divider's NaN
-iterate and is open.
+5.6 us with 100 ps tap edges and at 8.1 us with 1 ns edges, at trtol 1, and samples 2, 5 and 7
+and the tt supply search stopped the same way in the CI run at commit 1b41415. It is the divider's
+NaN iterate under ideal taps. The open-loop decks now clock the divider through copies of the ring's
+own tap buffers, driven at their stage nodes by sources that slew over one stage delay, and the tt
+supply search and sample 7 then ran clean (CI run at commit efd12b7). Once VC1 followed rep, the bridge's AC fixture met the same warning at xbr.xn
+at ss_cold and -45 C in the CI run at commit efd12b7, which stopped that corner's supply bench, so the
+AC and noise fixtures carry the same ``.nodeset``; the AC centre at ss_cold stays 392.93 kHz with it
+(hand run).
 
 Start bench run time
 --------------------
@@ -313,3 +319,25 @@ the 1 ms ramp the ring oscillates slowly between about 0.43 and 0.65 V of rail, 
 rail is up. At the EN edge the keep-alive sink turns off at once while the buffer's boosters take
 about 1 us to start, so rep jumps by about 150 mV for that microsecond, and the level held with the
 ring's vmid boost on sits 3 to 4.5 mV above the running level.
+
+V-to-I gain over corners
+------------------------
+
+The loop's crossover follows the detector gain, which falls with f0 from ss_cold to ff_hot, so the
+ring's relative gain must rise about two times over the same span. The plan's idea, a pair whose
+steering is set by a low-temperature-coefficient degeneration against a tail referenced to rsil,
+does not reach it. A pair degenerated well above 1/gm holds the gain near 2 a volt, while ff_hot
+needs about 10, close to the 1/(2 n U_T) of an undegenerated pair at 125 C. The ring's lock current
+also does not follow rsil: the ring gives 1.7 times more frequency a unit of current at ss_cold than
+at ff_hot, so the lock current goes 1.30 : 1 : 0.87 (ss_cold, tt, ff_hot) against 0.68 : 1 : 1.49 for
+rsil. A tail in proportion to the ring's bias current came out 12 % flatter than needed, and an
+uncascoded short copy at the pair's common source rose 25 to 50 % with the supply through DIBL.
+
+A helper's first cut uses an undegenerated NMOS pair whose tail is a cascoded short-channel copy of
+the ring's bias diode, with the pair balanced at vmid so that the base current alone sets the ring
+near 4 f0. In hand runs with the bias cell and the buffer it puts the crossover at 13.7 to 19.1 kHz
+at every corner and supply end, against 12 kHz at tt, 16 to 23 kHz at ss_cold and 7 to 8 kHz at
+ff_hot for the ring in the circuit (detector gains from before the replica level). It is not in the
+circuit yet: its ss_cold margin is 5 %, the pair saturates to a gain of 0.3 a volt 0.1 V from the
+lock level at ss_cold, the lock offset moves 24 mV between supply ends at tt against 19 mV, and no
+mismatch or lock run has been made with it.

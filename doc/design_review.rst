@@ -230,8 +230,8 @@ that has not been made yet is marked so.
      - The buffer's degeneration, booster reference and booster loads were reworked, which brings
        the open-loop error to about -1.8 %. The rest came from VC1 sitting below dio, which the
        replica lock level of fault 24 removes.
-     - ``benches/cb_dc.sp`` at ff_hot; the lock bench at ff_hot (0.9956 of 4 f0, lock 48.1 us
-       after EN, by signoff sim during this change).
+     - ``benches/cb_dc.sp`` at ff_hot; the lock bench at ff_hot (0.9957 of 4 f0, lock 48.1 us
+       after EN, CI run at commit efd12b7).
    * - 32
      - A 300 us run at three corners and six near-lock supply runs do not fit in CI.
      - CI time
@@ -262,9 +262,10 @@ that has not been made yet is marked so.
    * - 36
      - A crossover of 18 kHz at ff_hot 1.32 V leaves 58 degrees of margin.
      - fll_pm
-     - Not done yet: the ring's gain is 4.6 to 6.2 a volt at every corner, so the crossover follows
-       the detector gain, about 12 to 16 kHz at tt, 17 to 24 kHz at ss_cold and 7 to 8 kHz at
-       ff_hot. A V-to-I whose gain rises as the bridge slows is being designed.
+     - Not done yet: the ring's gain is 4.7 to 6.0 a volt at every corner, so the crossover follows
+       the detector gain, about 12 kHz at tt, 16 to 23 kHz at ss_cold and 7 to 8 kHz at ff_hot. A
+       V-to-I whose gain rises as the bridge slows has a first cut outside the circuit (design
+       notes, V-to-I gain over corners).
      - The loop bench is not built yet; on the pending list (crossover, fll_pm).
    * - 37
      - A 32 us window at ff_hot holds only 176 counts.

@@ -26,6 +26,9 @@ def fixture(vdd, netlist, vc1=VC1):
         openloop.bias_lines(netlist),
         "evc1 vc1 0 rep 0 1" if vc1 is None else f"vvc1 vc1 0 {vc1:.6f}",
         "xcb vdd 0 bpi bni vdd 0 vdd 0 ib vc1 rep cb",
+        # the bridge's middle nodes reach dc only through rsil into the buffer's inputs, and newton
+        # from zero met a singular matrix there at ss_cold once vc1 followed rep
+        f".nodeset v(bpi)={openloop.BRIDGE_LEVEL} v(bni)={openloop.BRIDGE_LEVEL}",
     ])
 
 

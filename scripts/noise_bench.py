@@ -32,6 +32,7 @@ def fixture(vdd, netlist):
         "xbr lp0 lp1 lp2 ln0 ln1 ln2 bp bn 0 bridge",
         openloop.bias_lines(netlist),
         "xcb vdd 0 bp bn vdd 0 vdd 0 ib out rep cb",
+        f".nodeset v(bp)={openloop.BRIDGE_LEVEL} v(bn)={openloop.BRIDGE_LEVEL}",
         "vout out vc1 0",
         # the loop locks vc1 near the replica of the mirror diode
         "evc1 vc1 0 rep 0 1",

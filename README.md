@@ -24,61 +24,66 @@ trim the specification asks for ±0.5 C from -40 to 125 C.
 
 ## Results
 
-The whole sensor locks from enable at tt and ss_cold in the CI run, with the counter under d_cosim:
+The whole sensor locks from enable at every corner in the CI run, with the counter under d_cosim:
 
-| Corner | Lock, us after EN | Ring over 4 f0 | Code ratio | Legs after CH1, degrees | CPU-s a simulated us |
-|---|---|---|---|---|---|
-| tt | 58.5 | 0.9957 | 0.9955 | 50.1, 90.1, 130.1 | 36.3 |
-| ss_cold | 48.9 | 1.0016 | 1.0028 | 50.2, 90.1, 130.1 | 49.9 |
-| ff_hot | not locked | 0.9774 | 0.9786 | 50.1, 90.1, 130.1 | 27.0 |
+| Corner | Lock, us after EN | Ring over 4 f0 | Code ratio | Legs after CH1, degrees | VC1, V | CPU-s a simulated us |
+|---|---|---|---|---|---|---|
+| tt | 32.4 | 0.9983 | 0.9955 | 50.1, 90.0, 130.0 | 0.684 | 45.1 |
+| ss_cold | 40.1 | 0.9930 | 0.9897 | 50.1, 90.1, 130.1 | 0.546 | 65.4 |
+| ff_hot | 48.1 | 0.9957 | 0.9955 | 50.1, 90.1, 130.0 | 0.817 | 30.5 |
 
-These come from the lock bench in .ci/run on a fresh clone of commit 1b41415 on 2026-12-20 (runs of
-68, 100 and 133 us; the code ratio is the last full window's count against 36 f0 times the window).
-ff_hot locks about 2.3 % low, because the buffer's output conductance acts on VC1 sitting 0.37 V
-below the mirror's diode node there; the lock level does not track that node yet. The 300 us run of
-`make lock` has not been made with this circuit: at tt it costs about 3 CPU-hours.
+These come from the lock bench in .ci/run on a fresh clone of commit efd12b7 on 2026-12-20 (runs of
+68, 100 and 133 us; the code ratio is the last full window's count against 36 f0 times the window,
+and one count is 0.45 % of the 16 us window at ss_cold). The loop now locks VC1 near the buffer's
+mirror diode node: the buffer carries a replica of that node, and the ring's mid-window level
+follows it. ss_cold's code ratio misses the 0.99 limit by 0.03 %, because with VC1 at dio the lock
+point's own error shows, largest at the fastest drive. The 300 us run of `make lock` has not been
+made with this circuit.
 
-The open-loop detector's gain into VC1 is positive at every corner: 1.075 and 1.316 uA a unit ratio
-at 1.08 and 1.32 V at tt (CI run, mismatch sample 1), 1.563 and 1.908 uA at ss_cold and 0.727 and
-0.889 uA at ff_hot (`signoff sim` of the detector bench at commit 1b41415). The supply row is met
-only at ss_cold (0.02 C), and the buffer's supply design is the next work.
+The supply row is not met yet. The open-loop search moves the lock -0.38 C at tt and 2.27 C at
+ff_hot between 1.08 and 1.32 V in the CI run, and -0.99 C at ss_cold in a `signoff sim` run after
+the fix of that corner's AC fixture. The open-loop detector's gain into VC1 is positive, 1.07 and
+1.31 uA a unit ratio at 1.08 and 1.32 V at tt in the mismatch samples of the CI run, which move
+-0.28 to -0.46 C between supply ends. The AC and noise fixtures' `.nodeset` and the longer detector
+and supply limits came after that CI run; they were run by `signoff sim` of the supply bench at
+ss_cold and of the noise bench at ss_cold, not by CI.
 
-Each CI bench's CPU, single-threaded, from the same CI run:
+Each CI bench's CPU, single-threaded, with eight runs sharing the machine in the same CI run:
 
 | Bench | CPU-minutes a run | Runs in CI |
 |---|---|---|
-| lock | 57 to 61 | 3 |
-| detector | 13 to 16 | 8 (mismatch samples at tt) |
-| supply | 19 to 23 | 3 |
-| start | 45, its limit, reached in the 1 ms ramp case (CI run at dd91e0c) | 3 |
+| lock | 68 to 75 | 3 |
+| detector | about 22, three samples past the 30-minute limit of that run | 8 (mismatch samples at tt) |
+| supply | about 34 | 3 |
+| start | 45, its limit | 3 |
 | noise, boost | under 1 | 3 each |
 
 <!-- results:begin -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Open because |
 |---|---|---|---|---|---|---|---|---|
-| code_tt | at least 0.99, at most 1.01 | 0.99548 |  | tt | 0.99548 | 0.99548 | met on the schematic |  |
-| code | at least 0.99, at most 1.01 | 0.9786 |  | ff_hot | 0.9786 | 1.0028 | missed on the schematic | ff_hot locks low: code ratio 0.9786 at ff_hot against 0.9955 at tt and 1.0028 at ss_cold (CI run at commit 1b41415); the buffer's output conductance times VC1 - dio (0.47 against 0.84 V at 1.32 V) puts about +16 nA into VC1, and the lock level does not yet track dio; the first-cut buffer had settled at 0.9235 |
-| lock_ratio | at least 0.99, at most 1.01 | 0.97738 |  | ff_hot | 0.97738 | 1.0016 | missed on the schematic | ff_hot locks at 0.9774 of 4 f0 (CI run at commit 1b41415), for the reason given under code |
-| lock_time | at most 250 |  | us |  |  |  | not measured | ff_hot never enters the 1 % band, for the reason given under code, so its lock bench prints no lock time (tt 58.5 us and ss_cold 48.9 us after enable in the CI run at commit 1b41415) |
-| supply | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | the open-loop search moves the lock 0.02 C at ss_cold and 2.47 C at ff_hot between 1.08 and 1.32 V, and at tt one of its detector runs stops with 'timestep too small' at a tap 0 edge of the divider driven from ideal taps (CI run at commit 1b41415); the supply design (lock level tracking dio, booster gain held at 1.08 V, the chopper path copying the legs) is not done yet |
-| supply_mismatch | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | five of the eight samples at tt move 0.75 to 1.69 C between supply ends against 0.25 C, and samples 2, 5 and 7 stop with 'timestep too small' at a tap 0 edge of the divider driven from ideal taps, a NaN iterate not yet removed (CI run at commit 1b41415); the supply design is not done yet |
-| boost_pm | at least 55 | 87.66 | deg | ff_hot | 87.66 | 88.463 | met on the schematic |  |
+| code_tt | at least 0.99, at most 1.01 | 0.99551 |  | tt | 0.99551 | 0.99551 | met on the schematic |  |
+| code | at least 0.99, at most 1.01 | 0.98971 |  | ss_cold | 0.98971 | 0.99551 | missed on the schematic | ss_cold's code ratio is 0.9897 against 0.99, its ring locking at 0.9930 of 4 f0 (CI run at commit efd12b7; tt 0.9955 and ff_hot 0.9955, rings at 0.9983 and 0.9957); with VC1 now within a few millivolts of dio the lock point's own error shows, and at ss_cold, the fastest drive, the chopper clock does not yet copy the legs' driver path (the supply design); one count of the 16 us window at ss_cold is 0.45 %. Earlier attempts at ff_hot: 0.9235 (first cut), 0.9786 (reworked buffer) |
+| lock_ratio | at least 0.99, at most 1.01 | 0.99299 |  | ss_cold | 0.99299 | 0.99826 | met on the schematic |  |
+| lock_time | at most 250 | 48.09 | us | ff_hot | 32.4 | 48.09 | met on the schematic |  |
+| supply | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | with the lock level on the replica of dio the open-loop search moves the lock -0.38 C at tt and 2.27 C at ff_hot between 1.08 and 1.32 V (CI run at commit efd12b7) and -0.99 C at ss_cold (signoff sim after the AC fixture's .nodeset, whose singular-matrix warning stopped ss_cold in that CI run); VC1 - dio now moves 2 mV at ss_cold, so the ss_cold figure is the other terms (booster input impedance, the chopper clock against the legs), which the old 0.02 C had hidden; at tt and ff_hot the ring's frequency at a fixed steering moves -10 and -12 % between supply ends, so VC1 - dio still moves 20 to 30 mV, which the buffer's 155 nS of output conductance at ff_hot turns into about 0.6 % of lock; the supply design (booster gain held at 1.08 V, the chopper path copying the legs, a lower output conductance) is not done yet |
+| supply_mismatch | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | samples 5, 6 and 7 at tt move -0.33, -0.28 and -0.46 C between supply ends against 0.25 C (CI run at commit efd12b7; 0.75 to 1.69 C before the replica lock level); samples 1, 3 and 4 ran past the bench's 30-minute limit (a finished sample took about 22 CPU-minutes, and the limit is now 45), samples 2 and 8 stopped on a singular-matrix warning in the bridge's AC fixture, which its .nodeset now removes, and sample 7, which stopped at a divider edge with ideal taps, runs clean with the divider clocked through the ring's own tap buffers; the supply design is not done yet |
+| boost_pm | at least 55 | 87.818 | deg | ff_hot | 87.818 | 88.566 | met on the schematic |  |
 | fll_pm | at least 60 |  | deg |  |  |  | not measured | not built: the loop bench that feeds block gains into the linearised model does not exist yet |
 | model_agree | at most 0.2 |  | % |  |  |  | not measured | not built: the real-number SystemVerilog model and its bench do not exist yet |
-| resolution | at most 10 | 3.2197 | mK | ss_cold temp=27 | 2.9962 | 3.2197 | met on the schematic |  |
-| resolution_stretch | at most 3 | 3.2197 | mK | ss_cold temp=27 | 2.9962 | 3.2197 | missed on the schematic (stretch) |  |
+| resolution | at most 10 | 3.2164 | mK | ss_cold temp=27 | 2.9946 | 3.2164 | met on the schematic |  |
+| resolution_stretch | at most 3 | 3.2164 | mK | ss_cold temp=27 | 2.9946 | 3.2164 | missed on the schematic (stretch) |  |
 | inaccuracy | at most 0.5 |  | C |  |  |  | not measured | not built: the trim bench and the model it runs do not exist yet |
 | inaccuracy_stretch | at most 0.2 |  | C |  |  |  | not measured (stretch) |  |
 | power | at most 40 |  | uW |  |  |  | not measured | the counter is not routed yet, so the lock bench prints the transistors' supply power (supply_uw) but no power_uw with the routed counter's share |
-| start | at most 50 |  | us |  |  |  | not measured | the start bench's 1 ms ramp with enable tied high runs the ring for about 350 us after the rail trip and had not finished after 23 CPU-minutes at tt in a hand run, so the bench is expected to meet its 45-minute limit; the five short cases settled in 21 to 28 us at tt and ss_cold with the 25 us ready delay tried first, and have not been run by hand with the 6.5 us delay now in the bias cell |
+| start | at most 50 |  | us |  |  |  | not measured | the 1 ms ramp with enable tied high leaves the ring 12.5 to 37.5 % slow at 95 % of the rail (helper hand runs at tt, ff_hot and ss_cold of a bench variant that held the ring until 944 us): with the loop open, VC2 on its hold capacitors to vdd follows the rail while vmid rises about 0.9 V a volt (0.65 V a volt at ss_cold, where the preset switch is nearly off at the 0.91 V trip), and the bias core's current rises 15 % with the rail; the committed bench runs the ring from the trip and can still meet its 45-minute limit in that case |
 | logic_bench | at most 0 |  |  |  |  |  | not measured | not built: the self-checking bench around the model does not exist yet |
 | logic_reset | at most 0 |  |  |  |  |  | not measured | not built: the Icarus reset test does not exist yet |
 | flow_setup | at least 0 |  | ns |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 | flow_hold | at least 0 |  | ns |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 | flow_violations | at most 0 |  |  |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 
-Table of the `signoff run` that ended on 2026-12-20 15:08 UTC at commit dd91e0c, copied by scripts/results_table.py with each open row's reason from signoff/pending.
-That run was part of .ci/run on a fresh clone, which took 4716 s (79 minutes) of wall time on 8 cores.
+Table of the `signoff run` that ended on 2026-12-20 20:35 UTC at commit efd12b7, copied by scripts/results_table.py with each open row's reason from signoff/pending.
+That run was part of .ci/run on a fresh clone, which took 5867 s (98 minutes) of wall time on 8 cores.
 <!-- results:end -->
 
 ## Use
