@@ -276,8 +276,9 @@ of a sink finger on the buffer's own bias diode, but with its drain at the repli
 still drew 23 % more than a sink finger and rose 16 %, because the sinks' drains sit near 0.18 V.
 The replica is therefore two sink fingers under one-finger copies of the boosted cascodes (one on
 each booster output, so both keep equal loads) feeding two mirror fingers, with the resistor lengths
-set for the same resistance a finger including the contact ends. Operating points at the three
-corners, choppers static, put it 4 to 6 mV above dio and moving less than 0.9 mV between supply
+set for the same resistance a finger including the contact ends. Operating points of the bias cell
+and the buffer at the three corners on 2026-12-20, choppers static, on the circuit of commit efd12b7,
+put it 4 to 6 mV above dio and moving less than 0.9 mV between supply
 ends. While EN is low the bias cell's keep-alive sink holds it within 11 mV of its running level,
 which adds about 0.5 uA of standby (3.23 uA at tt, bias_dc bench by signoff sim at tt).
 
@@ -286,7 +287,8 @@ diode against the 8 um output device, so vmid sat 38 mV below rep at ff_hot. The
 1.5 times smaller than the output device, as the NMOS pair is, and vmid stays within 8 mV of rep.
 With the ring at a fixed offset from vmid its frequency still moves -10 % at tt, +2.4 % at ss_cold
 and -12 % at ff_hot from 1.08 to 1.32 V, so the lock offset, and with it VC1 - dio, moves about
-20 mV between supply ends (ring, bias cell and buffer in one hand deck at each corner). That term
+20 mV between supply ends (ring, bias cell and buffer in one hand deck at each corner, circuit of
+commit efd12b7). That term
 belongs to the supply design.
 
 Start-up with the replica level

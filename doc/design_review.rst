@@ -185,8 +185,8 @@ that has not been made yet is marked so.
        fingers), and the ring's follower copies it to vmid, so VC1 locks near dio. The replica
        stays within 0.9 mV of dio between supply ends; the lock offset still moves about 20 mV,
        because the ring's frequency at a fixed steering moves with the supply.
-     - The lock bench at ff_hot (VC1 at 0.817 V); the supply and detector benches, with the supply
-       row still on the pending list.
+     - The lock bench at ff_hot (VC1 at 0.817 V, CI run at commit efd12b7); the supply and detector
+       benches, with the supply row still on the pending list.
    * - 25
      - The buffer's input impedance moves with the supply and moves the centre 758 ppm.
      - supply

@@ -63,12 +63,12 @@ def tap_buffers(text, ring, vdd, taps):
     vdd_port, vss_port = ports[0], ports[1]
     period = 1.0 / ring
     slew = period / 18
+    transistors = [fields for fields in (line.split() for line in lines)
+                   if fields[0].lower().startswith("x") and len(fields) > 5 and "mos" in fields[5].lower()]
     out = []
     for k in taps:
         stage, middle, tap = f"n{k}", f"b{k}", f"tap{k}"
-        devices = [line.split() for line in lines if line.split()[0].lower().startswith("x")]
-        chosen = [fields for fields in devices
-                  if fields[1] in (middle, tap) and fields[2] in (stage, middle) and "mos" in " ".join(fields[5:6])]
+        chosen = [fields for fields in transistors if fields[1] in (middle, tap) and fields[2] in (stage, middle)]
         if len(chosen) < 4:
             raise measure.MeasureError(f"no two-stage buffer from {stage} to {tap} in the ring cell")
         rename = {stage: f"node{k}", middle: f"buf{k}", tap: tap, vdd_port: "vdd", vss_port: "0"}

@@ -63,7 +63,7 @@ xmq2 gp vnq vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xmnf vdd gn vmid vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmpf vss gp vmid vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * nine times the follower current while the ring is held, so that vmid settles 80 pF
-* through the preset switch within the ready delay; both sides scale, so the level stays
+* through the preset switch within the ready delay; the held level sits 3 to 4.5 mv above the running one
 xsnb nbt run vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnb nbt gn vmid vss sg13_lv_nmos w=12u l=1u ng=4 as=2.04p ad=2.04p ps=15.36u pd=15.36u
 xmpb pbt gp vmid vdd sg13_lv_pmos w=64u l=1u ng=8 as=12.24p ad=10.88p ps=86.72u pd=77.44u
