@@ -335,11 +335,46 @@ at ff_hot, so the lock current goes 1.30 : 1 : 0.87 (ss_cold, tt, ff_hot) agains
 rsil. A tail in proportion to the ring's bias current came out 12 % flatter than needed, and an
 uncascoded short copy at the pair's common source rose 25 to 50 % with the supply through DIBL.
 
-A helper's first cut uses an undegenerated NMOS pair whose tail is a cascoded short-channel copy of
-the ring's bias diode, with the pair balanced at vmid so that the base current alone sets the ring
-near 4 f0. In hand runs with the bias cell and the buffer it puts the crossover at 13.7 to 19.1 kHz
-at every corner and supply end, against 12 kHz at tt, 16 to 23 kHz at ss_cold and 7 to 8 kHz at
-ff_hot for the ring in the circuit (detector gains from before the replica level). It is not in the
-circuit yet: its ss_cold margin is 5 %, the pair saturates to a gain of 0.3 a volt 0.1 V from the
-lock level at ss_cold, the lock offset moves 24 mV between supply ends at tt against 19 mV, and no
-mismatch or lock run has been made with it.
+The V-to-I now in the circuit is a helper's cut: an undegenerated NMOS pair
+whose tail is a cascoded short-channel copy of the ring's bias diode, with the pair balanced at vmid
+so that the base current alone sets the ring near 4 f0, and a's current returned to the bias line
+through a 1:1 PMOS copy. In hand runs with the bias cell and the buffer it put the crossover at 13.7
+to 19.1 kHz at every corner and supply end (ring gains from +-5 mV steps about the lock level,
+detector gains from before the replica level), against 12 kHz at tt, 16 to 23 kHz at ss_cold and 7 to
+8 kHz at ff_hot for the ring it replaced. Its ss_cold margin is 5 %, the pair saturates to a gain of
+0.3 a volt 0.1 V from the lock level at ss_cold, and the lock offset moves 24 mV between supply ends at
+tt against 19 mV. Four tries on the way failed:
+
+- An uncascoded tail copy rose 25 to 50 % with the supply; a 4/0.3 um cascode left the copy's drain at
+  25 to 35 mV at ss_cold, still 20 % with the supply. The cascode is 8/1 um, which holds the drain at
+  0.10 to 0.13 V.
+- One 4.84 um base finger carried 2.6 to 2.9 times the 2.2 um follower-bias finger on the same
+  resistor instead of 2.2 times, because the threshold moves with finger width. The base is two 2.2
+  um fingers.
+- A 1 um or 0.5 um base device cut the base's rise with the supply only from 7.6 to 9 or 12 % and moved
+  its ss_cold share by 10 to 20 %, so the base stays at 2 um.
+- Splitting each pair device to halve the output made the ring's gain change sign at ss_cold above
+  +0.13 V, because the halves that drained to vdd took a share that grew by DIBL; with a matched dump
+  diode the wider starvers moved the ss_cold lock current 5 %, so the cut was dropped.
+
+A quadratic fit of ln f over +-20 mV read the ring's gain 4 to 5 % low at ss_cold, where 2 n U_T is
+only 52 mV, so the figures above use +-5 mV steps.
+
+In the circuit the detector bench, which now prints the crossover from its own detector gain, a ring
+gain over +-5 mV about the lock level and the integrator's capacitance at the corner, gives 14.3 and
+14.5 kHz at tt, 15.3 and 21.2 kHz at ss_cold and 13.2 and 13.8 kHz at ff_hot at 1.08 and 1.32 V
+(``signoff sim`` at each corner during this change). The cut had been sized with 80 pF at every
+corner, but cap_cmim gives the integrator 72 pF at ss_cold and 88 pF at ff_hot, which spreads the
+crossover 22 % further. ss_cold at 1.32 V is 6 % above the band, because its lock level moves 5 mV
+toward the pair's balance as the supply rises, where tt's moves 24 mV away from it. The lock runs
+(``signoff sim`` of the lock bench) settle without ringing: ss_cold locks 33.6 us after EN at 0.9981
+of 4 f0 with a code ratio of 0.9986, and ff_hot 63.0 us after EN at 0.9942, code ratio 0.9955.
+
+Ring search from the previous level
+-----------------------------------
+
+With the new pair the detector bench stopped at ss_cold and 1.32 V on the operating point of its
+third coarse ring level ('trouble with node xbias.ng'). The same deck with that level alone
+converged. ngspice starts each analysis of a control block from the end of the previous one, here
+a running ring at another level, and Newton met the NaN iterate of the design review's fault 21.
+Each level of a ring search is now a run of its own.

@@ -115,7 +115,8 @@ that has not been made yet is marked so.
    * - 16
      - One beta-multiplier current cannot bring ff_hot down to 0.61 MHz inside the VC2 window.
      - ff_hot lock, ss_cold margin
-     - rsil-referenced base current and a degenerated V-to-I pair against a replica level.
+     - rsil-referenced base current and an undegenerated V-to-I pair, balanced at a replica level,
+       on a tail copied from the ring's bias.
      - ``benches/ring_range.sp``.
    * - 17
      - With CH2 switched with CH1, sink mismatch times mirror mismatch reaches VC1 as DC.
@@ -262,11 +263,12 @@ that has not been made yet is marked so.
    * - 36
      - A crossover of 18 kHz at ff_hot 1.32 V leaves 58 degrees of margin.
      - fll_pm
-     - Not done yet: the ring's gain is 4.7 to 6.0 a volt at every corner, so the crossover follows
-       the detector gain, about 12 kHz at tt, 16 to 23 kHz at ss_cold and 7 to 8 kHz at ff_hot. A
-       V-to-I whose gain rises as the bridge slows has a first cut outside the circuit (design
-       notes, V-to-I gain over corners).
-     - The loop bench is not built yet; on the pending list (crossover, fll_pm).
+     - An undegenerated NMOS V-to-I pair on a tail copied from the ring's bias, whose current rises
+       from ss_cold to ff_hot faster than the ring's lock current, so that the ring's gain rises as
+       the bridge slows: 13.2 to 15.3 kHz at 1.08 V and 13.8 to 21.2 kHz at 1.32 V over the three
+       corners, against 7 to 23 kHz before. ss_cold at 1.32 V is still 6 % above the band.
+     - ``scripts/detector_bench.py`` prints crossover_low_khz and crossover_high_khz; the loop
+       bench for the margin is not built yet (pending: crossover, fll_pm).
    * - 37
      - A 32 us window at ff_hot holds only 176 counts.
      - code at ff_hot

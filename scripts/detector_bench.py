@@ -1,7 +1,9 @@
 """Open-loop detector at both supply ends, VC1 held at the level the ring alone needs for 4 f0 at
 that end: its gain, which must be positive, and the change of its zero between the ends in degrees
-of the bridge's temperature slope."""
+of the bridge's temperature slope; and the loop's crossover at each end, from the detector's gain, the
+ring's gain about its lock level and the integrator's capacitance on VC1."""
 
+import math
 import resource
 import sys
 from pathlib import Path
@@ -14,16 +16,45 @@ import openloop  # noqa: E402
 import spicerun  # noqa: E402
 
 OFFSET = 0.01
+CAP_PROBE_HZ = 1e6
+# the ring's gain from steps either side of the lock level, small against 2 n U_T of the V-to-I pair
+GAIN_STEP = 5e-3
 
 
 def supply_end(env, folder, vdd, label):
     f0 = bridgeac.centres(env, folder, vdd, (env["temp"],), name=f"centre_{label}")[0]
     target = 4 * f0
     level, _ = nearlock.ring_level(env, folder, vdd, target, f"ring_{label}")
+    below, above = nearlock.ring_frequencies(env, folder, vdd, (level - GAIN_STEP, level + GAIN_STEP),
+                                             f"ring_{label}_gain")
+    if not below or not above:
+        raise measure.MeasureError(f"the ring stops within {GAIN_STEP * 1e3:g} mV of its lock level")
     fast, bias = openloop.detector(env, folder, vdd, target * (1 + OFFSET), level, f"det_{label}_fast")
     slow, _ = openloop.detector(env, folder, vdd, target * (1 - OFFSET), level, f"det_{label}_slow")
     return {"f0": f0, "level": level, "fast": fast, "slow": slow, "bias": bias,
-            "gain": (fast - slow) / (2 * OFFSET)}
+            "gain": (fast - slow) / (2 * OFFSET), "ring_gain": math.log(below / above) / (2 * GAIN_STEP)}
+
+
+def integrator_capacitance(env):
+    """The integrator's cap_cmim devices on VC1 at the corner, from one AC point of a copy of them."""
+    text = Path(env["netlist"]).read_text()
+    _, lines = openloop.subckt(text, "integrator")
+    caps = [line for line in lines
+            if len(line.split()) > 3 and line.split()[1] == "vc1" and line.split()[3] == "cap_cmim"]
+    if not caps:
+        raise measure.MeasureError("no cap_cmim on vc1 in the integrator cell")
+    body = "\n".join([
+        "integrator_capacitance", f".include {env['header']}", "vsup vdd 0 0", "vprobe vc1 0 dc 0 ac 1",
+        *caps, ".control", "set num_threads=1", f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
+        f"let cint = abs(i(vprobe)) / (2 * pi * {CAP_PROBE_HZ:g})", "print cint", ".endc", ".end"]) + "\n"
+    log = spicerun.run(env["folder"], "integrator_capacitance", body)
+    return spicerun.printed(log, "cint")
+
+
+def crossover(gain, ring_gain, capacitance):
+    """Unity-gain frequency of the one-integrator loop: the detector's current per relative frequency
+    error times the ring's relative frequency per volt, into the integrator's capacitance."""
+    return gain * ring_gain / (2 * math.pi * capacitance)
 
 
 def zero_ratio(fast, slow, offset=OFFSET):
@@ -34,11 +65,16 @@ def zero_ratio(fast, slow, offset=OFFSET):
 
 
 def main():
-    _, slope, found = nearlock.supply_ends(spicerun.environment(), supply_end)
+    env = spicerun.environment()
+    capacitance = integrator_capacitance(env)
+    print(f"integrator_pf = {capacitance * 1e12:.2f}")
+    _, slope, found = nearlock.supply_ends(env, supply_end)
     for label, result in found.items():
         print(f"fast_{label}_na = {result['fast'] * 1e9:.4f}")
         print(f"slow_{label}_na = {result['slow'] * 1e9:.4f}")
         print(f"gain_{label}_ua = {result['gain'] * 1e6:.4f}")
+        print(f"ring_gain_{label}_per_v = {result['ring_gain']:.3f}")
+        print(f"crossover_{label}_khz = {crossover(result['gain'], result['ring_gain'], capacitance) * 1e-3:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     wrong = [label for label, result in found.items() if not result["gain"] > 0]

@@ -40,9 +40,9 @@ class Run:
 
 # windows of 16 to 64 us end within 135 us of enable and hold 230 clk9 counts or more
 CI_RUNS = {
-    "ss_cold": Run(2.05e-6, 1e-6, 4, 68e-6, 85),
-    "tt": Run(2.05e-6, 1e-6, 5, 100e-6, 85),
-    "ff_hot": Run(2.05e-6, 2e-6, 5, 133e-6, 85),
+    "ss_cold": Run(2.05e-6, 1e-6, 4, 68e-6, 97),
+    "tt": Run(2.05e-6, 1e-6, 5, 100e-6, 97),
+    "ff_hot": Run(2.05e-6, 2e-6, 5, 133e-6, 97),
 }
 FULL_RUN = Run(4.05e-6, 4e-6, 4, 300e-6, 600)
 

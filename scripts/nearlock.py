@@ -58,31 +58,31 @@ def ring_frequencies(env, folder, vdd, levels, name):
     where the ring is too slow to give two rising edges in the run.
 
     rep is held at the buffer's replica level, because the ring's operating point with the buffer
-    in the deck met NaN iterates (tt, 1.32 V) that no gmin or source stepping recovered.
+    in the deck met NaN iterates (tt, 1.32 V) that no gmin or source stepping recovered. Each level
+    is a run of its own: an operating point started from the end of the previous level's transient
+    met the same NaN iterate (ss_cold, 1.32 V, VC2 at 0.62 V after 0.42 and 0.52 V).
     """
     replica = replica_level(env, folder, vdd)
-    control = []
-    for index, level in enumerate(levels):
-        control += [f"alter vvc2 dc = {level:.6f}", f"tran 2n {SEARCH_S:.3e} 0 20n",
-                    f"write {name}_{index}.raw v(t0)"]
     # the bias starts settled from its operating point, and the ring from one edge set by .ic
     ring_ic = " ".join(f"v(xring.n{k})={vdd if k % 2 else 0}" for k in range(STAGES))
-    body = "\n".join([
-        name, f".include {env['header']}", f".include {env['netlist']}",
-        f"vsup vdd 0 {vdd}",
-        "xbias vdd 0 vdd ready ibcb ibring 0 bias",
-        "xlcb ibcb ibcb 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-        f"vrep rep 0 {replica:.6f}",
-        "vvc2 vc2x 0 0.55",
-        "rvc2 vc2x vc2 10k",
-        "xring vdd 0 vdd ready vc2 ibring rep vmid t0 t1 t2 t3 t4 t5 t6 t7 t8 ring",
-        *(f"cl{k} t{k} 0 4f" for k in range(STAGES)),
-        f".ic {ring_ic}",
-        ".control", "set num_threads=1", *control, ".endc", ".end"]) + "\n"
-    spicerun.run(folder, name, body)
     frequencies = []
-    for index in range(len(levels)):
-        waves = rawfile.vectors(folder / f"{name}_{index}.raw")
+    for index, level in enumerate(levels):
+        run_name = f"{name}_{index}"
+        body = "\n".join([
+            run_name, f".include {env['header']}", f".include {env['netlist']}",
+            f"vsup vdd 0 {vdd}",
+            "xbias vdd 0 vdd ready ibcb ibring 0 bias",
+            "xlcb ibcb ibcb 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+            f"vrep rep 0 {replica:.6f}",
+            f"vvc2 vc2x 0 {level:.6f}",
+            "rvc2 vc2x vc2 10k",
+            "xring vdd 0 vdd ready vc2 ibring rep vmid t0 t1 t2 t3 t4 t5 t6 t7 t8 ring",
+            *(f"cl{k} t{k} 0 4f" for k in range(STAGES)),
+            f".ic {ring_ic}",
+            ".control", "set num_threads=1", f"tran 2n {SEARCH_S:.3e} 0 20n",
+            f"write {run_name}.raw v(t0)", ".endc", ".end"]) + "\n"
+        spicerun.run(folder, run_name, body)
+        waves = rawfile.vectors(folder / f"{run_name}.raw")
         edges = measure.crossings(waves["time"], waves["v(t0)"], vdd / 2)
         inside = edges[edges >= SEARCH_SETTLE_S]
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]) if inside.size >= 2 else None)

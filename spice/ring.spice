@@ -16,28 +16,32 @@ xmib ib ib vss vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 xcib ib vss cap_cmim w=10u l=10u
 
 * base current
-* long channel against the short ib diode, sized so that the current falls with the rsil bridge
-xmref vbp ib nref vss sg13_lv_nmos w=2.2u l=2u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
-* 270 kohm, about 55 mv across it at tt
-xrref nref vss vss rsil w=0.5u l=20m
+* at balance the pair adds nothing, so the base alone sets the ring near 4 f0 at vc2 = vmid;
+* two fingers of the follower-bias device, so that it stays twice that device's current over corners
+xmref vbp ib nref vss sg13_lv_nmos w=4.4u l=2u ng=2 as=1.496p ad=1.496p ps=9.48u pd=9.48u
+* about 153 kohm, 55 mv across it at tt
+xrref nref vss vss rsil w=0.5u l=10.9m
 
-* tail bias
-* second device on the same resistor, so that the steered current scales with the base current
+* follower bias
 xmrt vpt ib nref vss sg13_lv_nmos w=2.2u l=2u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
-xmtp vpt vpt vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1.14 um, so that the follower currents stay as they were at the 270 kohm base resistor
+xmtp vpt vpt vdd vdd sg13_lv_pmos w=1.14u l=1u ng=1 as=0.388p ad=0.388p ps=2.96u pd=2.96u
 xcpt vpt vdd cap_cmim w=10u l=10u
 
 * v-to-i pair
-xmtail tail vpt vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-* light degeneration, for a relative gain near 5 per volt
-xrda tail sa vss rhigh w=0.5u l=20u
-xrdb tail sb vss rhigh w=0.5u l=20u
-* pair devices matched and wide, to stay in weak inversion at 1.08 v
-xma steer vc2 sa vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmb vss vmid sb vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* steer mirror at l=2u to keep its drain-voltage error low
-xmsd steer steer vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsm vbp steer vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the tail copies ib on 0.63 um fingers at 0.75 um, a device whose current rises from ss_cold to ff_hot
+* faster than the ring's lock current does, so that the relative gain rises as the bridge slows;
+* two in series and two in parallel for matching
+xmtail tm ib vss vss sg13_lv_nmos w=1.26u l=0.75u ng=2 as=0.428p ad=0.428p ps=3.8u pd=3.8u
+xmts tx ib tm vss sg13_lv_nmos w=1.26u l=0.75u ng=2 as=0.428p ad=0.428p ps=3.8u pd=3.8u
+* wide cascode at low density, so that tx sits near 0.1 v and the tail does not follow vmid with the supply
+xmtc tail ib tx vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* no degeneration: at ff_hot the gain needs the whole weak-inversion slope of the pair
+xma na vc2 tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmb vbp vmid tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* a's current returns to vbp through a 1:1 copy, so that the bias line carries the base plus b less a
+xmsd na na vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsm vbp na vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ring bias lines
 * diodes at a quarter of the starvers, the vbn branch at 0.6 of the sum to save current
@@ -50,7 +54,7 @@ xcbn vbn vss cap_cmim w=20u l=20u
 * mid-window level, a class-ab follower of rep, the buffer's replica of its mirror diode, so that vc1 locks
 * near dio (the buffer's output conductance then carries no supply drift)
 * gn = rep + vgs and gp = rep - vsg, by equal currents in and out of rep, so that the replica's current
-* stays that of its sink fingers; fed from the tail bias, because narrow short mirrors of ib spread 7:1 over corners
+* stays that of its sink fingers; fed from vpt, because narrow short mirrors of ib spread 7:1 over corners
 xmq3 vnq vpt vdd vdd sg13_lv_pmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xmnq vnq vnq vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmq1 gn vpt vdd vdd sg13_lv_pmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u

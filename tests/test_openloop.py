@@ -203,3 +203,16 @@ def test_secant_stops_on_a_value_within_its_y_tolerance():
     assert len(calls) <= 6
     with pytest.raises(measure.MeasureError, match="did not converge"):
         openloop.secant(jittery, 0.32, 0.42, 1e-9, 6)
+
+
+def test_crossover_of_the_one_integrator_loop():
+    # 1.3 uA a unit ratio and 6 a volt into 80 pF: 1.3e-6 * 6 / (2 pi 80e-12) = 15.52 kHz
+    assert detector_bench.crossover(1.3e-6, 6.0, 80e-12) == pytest.approx(15518, rel=1e-3)
+
+
+def test_integrator_capacitance_needs_caps_on_vc1(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt integrator vdd vss vc1 vc2\nxch vc2 vdd cap_cmim w=25.8u l=25.8u\n.ends integrator\n")
+    env = {"netlist": netlist, "header": tmp_path / "header.spice", "folder": tmp_path}
+    with pytest.raises(measure.MeasureError, match="no cap_cmim on vc1"):
+        detector_bench.integrator_capacitance(env)

@@ -24,29 +24,31 @@ trim the specification asks for ±0.5 C from -40 to 125 C.
 
 ## Results
 
-The whole sensor locks from enable at every corner in the CI run, with the counter under d_cosim:
+The whole sensor locks from enable at every corner, with the counter under d_cosim:
 
 | Corner | Lock, us after EN | Ring over 4 f0 | Code ratio | Legs after CH1, degrees | VC1, V | CPU-s a simulated us |
 |---|---|---|---|---|---|---|
-| tt | 32.4 | 0.9983 | 0.9955 | 50.1, 90.0, 130.0 | 0.684 | 45.1 |
-| ss_cold | 40.1 | 0.9930 | 0.9897 | 50.1, 90.1, 130.1 | 0.546 | 65.4 |
-| ff_hot | 48.1 | 0.9957 | 0.9955 | 50.1, 90.1, 130.0 | 0.817 | 30.5 |
+| tt | 33.4 | 0.9987 | 0.9990 | 50.1, 90.0, 130.0 | 0.697 | 46.5 |
+| ss_cold | 33.6 | 0.9981 | 0.9986 | 50.1, 90.0, 130.0 | 0.576 | 66.3 |
+| ff_hot | 63.0 | 0.9942 | 0.9955 | 50.1, 90.1, 129.9 | 0.813 | 30.2 |
 
-These come from the lock bench in .ci/run on a fresh clone of commit efd12b7 on 2026-12-20 (runs of
-68, 100 and 133 us; the code ratio is the last full window's count against 36 f0 times the window,
-and one count is 0.45 % of the 16 us window at ss_cold). The loop now locks VC1 near the buffer's
-mirror diode node: the buffer carries a replica of that node, and the ring's mid-window level
-follows it. ss_cold's code ratio misses the 0.99 limit by 0.03 %, because with VC1 at dio the lock
-point's own error shows, largest at the fastest drive. The 300 us run of `make lock` has not been
-made with this circuit.
+These come from `signoff sim` runs of the lock bench at each corner during this change, with the
+ring's new V-to-I pair (runs of 68, 100 and 133 us, with two to six other runs on the machine; the
+code ratio is the last full window's count against 36 f0 times the window). The CI run of the same
+circuit is in the table below. The loop locks VC1 near the buffer's mirror diode node: the buffer
+carries a replica of that node, and the ring's mid-window level follows it. ff_hot's ring sits 0.6 %
+below 4 f0, close enough to the edge of the 1 % band that a dip to 0.986 at 54 us sets its lock time.
+The 300 us run of `make lock` has not finished with this circuit.
 
-The supply row is not met yet. The open-loop search moves the lock -0.38 C at tt and 2.27 C at
-ff_hot between 1.08 and 1.32 V in the CI run, and -0.99 C at ss_cold in a `signoff sim` run after
-the fix of that corner's AC fixture. The open-loop detector's gain into VC1 is positive, 1.07 and
-1.31 uA a unit ratio at 1.08 and 1.32 V at tt in the mismatch samples of the CI run, which move
--0.28 to -0.46 C between supply ends. The AC and noise fixtures' `.nodeset` and the longer detector
-and supply limits came after that CI run; they were run by `signoff sim` of the supply bench at
-ss_cold and of the noise bench at ss_cold, not by CI.
+The supply row is not met yet. With the ring's new V-to-I pair the open-loop search moves the lock
+-0.275 C at tt and 1.36 C at ff_hot between 1.08 and 1.32 V (`signoff sim` runs of the supply bench
+during this change). At ss_cold the same run stopped on a NaN iterate at a divider edge of the
+open-loop detector deck, which is listed in signoff/pending. The detector bench's gain into VC1 is
+positive at every corner and supply end, 0.72 uA a unit ratio (ff_hot, 1.08 V) to 1.91 uA (ss_cold,
+1.32 V), and it prints the loop's crossover from that gain, the ring's gain about its lock level and
+the integrator's capacitance at the corner: 14.3 and 14.5 kHz at tt, 15.3 and 21.2 kHz at ss_cold and
+13.2 and 13.8 kHz at ff_hot at 1.08 and 1.32 V (`signoff sim` of the detector bench at each corner
+during this change), so ss_cold at 1.32 V is still above the 13 to 20 kHz band.
 
 Each CI bench's CPU, single-threaded, with eight runs sharing the machine in the same CI run:
 
