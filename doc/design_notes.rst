@@ -370,6 +370,12 @@ toward the pair's balance as the supply rises, where tt's moves 24 mV away from 
 (``signoff sim`` of the lock bench) settle without ringing: ss_cold locks 33.6 us after EN at 0.9981
 of 4 f0 with a code ratio of 0.9986, and ff_hot 63.0 us after EN at 0.9942, code ratio 0.9955.
 
+The undegenerated pair steers over about +-50 mV, and mismatch moves the lock level further than
+that. In the CI run at commit f051c08 the eight detector samples at tt put the crossover at 10.0 to
+16.0 kHz at 1.08 V and 4.7 to 16.4 kHz at 1.32 V. In sample 5 the lock level at 1.32 V sits 55 mV
+below the nominal one and the ring's gain falls to 1.8 a volt. The pair needs a wider linear range,
+or the ring, the base and the follower a smaller offset, before the crossover holds over mismatch.
+
 Ring search from the previous level
 -----------------------------------
 

@@ -266,7 +266,8 @@ that has not been made yet is marked so.
      - An undegenerated NMOS V-to-I pair on a tail copied from the ring's bias, whose current rises
        from ss_cold to ff_hot faster than the ring's lock current, so that the ring's gain rises as
        the bridge slows: 13.2 to 15.3 kHz at 1.08 V and 13.8 to 21.2 kHz at 1.32 V over the three
-       corners, against 7 to 23 kHz before. ss_cold at 1.32 V is still 6 % above the band.
+       corners, against 7 to 23 kHz before. ss_cold at 1.32 V is still 6 % above the band, and
+       the mismatch samples at tt reach down to 4.7 kHz, where the pair runs out of steering range.
      - ``scripts/detector_bench.py`` prints crossover_low_khz and crossover_high_khz; the loop
        bench for the margin is not built yet (pending: crossover, fll_pm).
    * - 37

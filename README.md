@@ -28,47 +28,48 @@ The whole sensor locks from enable at every corner, with the counter under d_cos
 
 | Corner | Lock, us after EN | Ring over 4 f0 | Code ratio | Legs after CH1, degrees | VC1, V | CPU-s a simulated us |
 |---|---|---|---|---|---|---|
-| tt | 33.4 | 0.9987 | 0.9990 | 50.1, 90.0, 130.0 | 0.697 | 46.5 |
-| ss_cold | 33.6 | 0.9981 | 0.9986 | 50.1, 90.0, 130.0 | 0.576 | 66.3 |
-| ff_hot | 63.0 | 0.9942 | 0.9955 | 50.1, 90.1, 129.9 | 0.813 | 30.2 |
+| tt | 33.4 | 0.9987 | 0.9990 | 50.1, 90.0, 130.0 | 0.697 | 47.3 |
+| ss_cold | 33.6 | 0.9981 | 0.9986 | 50.1, 90.0, 130.0 | 0.576 | 70.9 |
+| ff_hot | 63.0 | 0.9942 | 0.9955 | 50.1, 90.1, 129.9 | 0.813 | 31.9 |
 
-These come from `signoff sim` runs of the lock bench at each corner during this change, with the
-ring's new V-to-I pair (runs of 68, 100 and 133 us, with two to six other runs on the machine; the
-code ratio is the last full window's count against 36 f0 times the window). The CI run of the same
-circuit is in the table below. The loop locks VC1 near the buffer's mirror diode node: the buffer
+These come from the lock bench in .ci/run on a fresh clone of commit f051c08 on 2026-12-21, with the
+ring's new V-to-I pair (runs of 68, 100 and 133 us; the code ratio is the last full window's count
+against 36 f0 times the window). `signoff sim` runs of the same bench during the change gave the
+same figures with two to six other runs on the machine. The loop locks VC1 near the buffer's mirror diode node: the buffer
 carries a replica of that node, and the ring's mid-window level follows it. ff_hot's ring sits 0.6 %
 below 4 f0, close enough to the edge of the 1 % band that a dip to 0.986 at 54 us sets its lock time.
 The 300 us run of `make lock` has not finished with this circuit.
 
 The supply row is not met yet. With the ring's new V-to-I pair the open-loop search moves the lock
--0.275 C at tt and 1.36 C at ff_hot between 1.08 and 1.32 V (`signoff sim` runs of the supply bench
-during this change). At ss_cold the same run stopped on a NaN iterate at a divider edge of the
-open-loop detector deck, which is listed in signoff/pending. The detector bench's gain into VC1 is
+-0.275 C at tt and 1.36 C at ff_hot between 1.08 and 1.32 V (CI run at commit f051c08). At ss_cold
+the same run stopped on a NaN iterate at a divider edge of the open-loop detector deck, which is
+listed in signoff/pending. The eight mismatch samples at tt move -0.56 to +0.14 C. The detector bench's gain into VC1 is
 positive at every corner and supply end, 0.72 uA a unit ratio (ff_hot, 1.08 V) to 1.91 uA (ss_cold,
 1.32 V), and it prints the loop's crossover from that gain, the ring's gain about its lock level and
 the integrator's capacitance at the corner: 14.3 and 14.5 kHz at tt, 15.3 and 21.2 kHz at ss_cold and
 13.2 and 13.8 kHz at ff_hot at 1.08 and 1.32 V (`signoff sim` of the detector bench at each corner
-during this change), so ss_cold at 1.32 V is still above the 13 to 20 kHz band.
+during this change), so ss_cold at 1.32 V is still above the 13 to 20 kHz band. In the mismatch
+samples of the CI run it falls as low as 4.7 kHz, where the pair runs out of steering range.
 
 Each CI bench's CPU, single-threaded, with eight runs sharing the machine in the same CI run:
 
 | Bench | CPU-minutes a run | Runs in CI |
 |---|---|---|
-| lock | 68 to 75 | 3 |
-| detector | about 22, three samples past the 30-minute limit of that run | 8 (mismatch samples at tt) |
-| supply | about 34 | 3 |
-| start | 45, its limit | 3 |
+| lock | 71 to 80 | 3 |
+| detector | 21 to 30 | 8 (mismatch samples at tt) |
+| supply | 31 and 40 (ss_cold stopped, see signoff/pending) | 3 |
+| start | past its 45-minute limit in every run | 3 |
 | noise, boost | under 1 | 3 each |
 
 <!-- results:begin -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Open because |
 |---|---|---|---|---|---|---|---|---|
-| code_tt | at least 0.99, at most 1.01 | 0.99551 |  | tt | 0.99551 | 0.99551 | met on the schematic |  |
-| code | at least 0.99, at most 1.01 | 0.98971 |  | ss_cold | 0.98971 | 0.99551 | missed on the schematic | ss_cold's code ratio is 0.9897 against 0.99, its ring locking at 0.9930 of 4 f0 (CI run at commit efd12b7; tt 0.9955 and ff_hot 0.9955, rings at 0.9983 and 0.9957); with VC1 now within a few millivolts of dio the lock point's own error shows, and at ss_cold, the fastest drive, the chopper clock does not yet copy the legs' driver path (the supply design); one count of the 16 us window at ss_cold is 0.45 %. Earlier attempts at ff_hot: 0.9235 (first cut), 0.9786 (reworked buffer) |
-| lock_ratio | at least 0.99, at most 1.01 | 0.99299 |  | ss_cold | 0.99299 | 0.99826 | met on the schematic |  |
-| lock_time | at most 250 | 48.09 | us | ff_hot | 32.4 | 48.09 | met on the schematic |  |
-| supply | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | with the lock level on the replica of dio the open-loop search moves the lock -0.38 C at tt and 2.27 C at ff_hot between 1.08 and 1.32 V (CI run at commit efd12b7) and -0.99 C at ss_cold (signoff sim after the AC fixture's .nodeset, whose singular-matrix warning stopped ss_cold in that CI run); VC1 - dio now moves 2 mV at ss_cold, so the ss_cold figure is the other terms (booster input impedance, the chopper clock against the legs), which the old 0.02 C had hidden; at tt and ff_hot the ring's frequency at a fixed steering moves -10 and -12 % between supply ends, so VC1 - dio still moves 20 to 30 mV, which the buffer's 155 nS of output conductance at ff_hot turns into about 0.6 % of lock; the supply design (booster gain held at 1.08 V, the chopper path copying the legs, a lower output conductance) is not done yet |
-| supply_mismatch | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | samples 5, 6 and 7 at tt move -0.33, -0.28 and -0.46 C between supply ends against 0.25 C (CI run at commit efd12b7; 0.75 to 1.69 C before the replica lock level); samples 1, 3 and 4 ran past the bench's 30-minute limit (a finished sample took about 22 CPU-minutes, and the limit is now 45), samples 2 and 8 stopped on a singular-matrix warning in the bridge's AC fixture, which its .nodeset now removes, and sample 7, which stopped at a divider edge with ideal taps, runs clean with the divider clocked through the ring's own tap buffers; the supply design is not done yet |
+| code_tt | at least 0.99, at most 1.01 | 0.99901 |  | tt | 0.99901 | 0.99901 | met on the schematic |  |
+| code | at least 0.99, at most 1.01 | 0.99551 |  | ff_hot | 0.99551 | 0.99901 | met on the schematic |  |
+| lock_ratio | at least 0.99, at most 1.01 | 0.9942 |  | ff_hot | 0.9942 | 0.99865 | met on the schematic |  |
+| lock_time | at most 250 | 63.01 | us | ff_hot | 33.44 | 63.01 | met on the schematic |  |
+| supply | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | the open-loop search moves the lock -0.275 C at tt and 1.36 C at ff_hot between 1.08 and 1.32 V (CI run at commit f051c08, with the undegenerated V-to-I pair in the ring; -0.38 and 2.27 C in the CI run at commit efd12b7 with the degenerated one); at ss_cold that run stopped on a NaN iterate at a falling tap 8 edge, 5.7 us into the third secant run at 1.08 V of the open-loop detector deck (VC1 at 0.570 V, taps at 1.572 MHz), the mechanism of the design review's fault 21, and the device whose iterate diverged has not been found; -0.99 C at ss_cold in a signoff sim run at commit 1970f60; the ring's frequency at a fixed steering still moves with the supply, so VC1 - dio moves tens of millivolts at tt and ff_hot, which the buffer's 155 nS of output conductance at ff_hot turns into a shift of the lock; the supply design (booster gain held at 1.08 V, the chopper path copying the legs, a lower output conductance) is not done yet |
+| supply_mismatch | at least -0.25, at most 0.25 | -0.5642 | C | tt sample 4 | -0.5642 | 0.1391 | missed on the schematic | the eight samples at tt move -0.40, -0.39, -0.17, -0.56, -0.21, +0.01, -0.40 and +0.14 C between supply ends against 0.25 C (CI run at commit f051c08, with the undegenerated V-to-I pair; every sample ran); the supply design is not done yet |
 | boost_pm | at least 55 | 87.818 | deg | ff_hot | 87.818 | 88.566 | met on the schematic |  |
 | fll_pm | at least 60 |  | deg |  |  |  | not measured | not built: the loop bench that feeds block gains into the linearised model does not exist yet |
 | model_agree | at most 0.2 |  | % |  |  |  | not measured | not built: the real-number SystemVerilog model and its bench do not exist yet |
@@ -77,15 +78,15 @@ Each CI bench's CPU, single-threaded, with eight runs sharing the machine in the
 | inaccuracy | at most 0.5 |  | C |  |  |  | not measured | not built: the trim bench and the model it runs do not exist yet |
 | inaccuracy_stretch | at most 0.2 |  | C |  |  |  | not measured (stretch) |  |
 | power | at most 40 |  | uW |  |  |  | not measured | the counter is not routed yet, so the lock bench prints the transistors' supply power (supply_uw) but no power_uw with the routed counter's share |
-| start | at most 50 |  | us |  |  |  | not measured | the 1 ms ramp with enable tied high leaves the ring 12.5 to 37.5 % slow at 95 % of the rail (helper hand runs at tt, ff_hot and ss_cold of a bench variant that held the ring until 944 us): with the loop open, VC2 on its hold capacitors to vdd follows the rail while vmid rises about 0.9 V a volt (0.65 V a volt at ss_cold, where the preset switch is nearly off at the 0.91 V trip), and the bias core's current rises 15 % with the rail; the committed bench runs the ring from the trip and can still meet its 45-minute limit in that case |
+| start | at most 50 |  | us |  |  |  | not measured | the 1 ms ramp with enable tied high leaves the ring 12.5 to 37.5 % slow at 95 % of the rail (helper hand runs at tt, ff_hot and ss_cold of a bench variant that held the ring until 944 us): with the loop open, VC2 on its hold capacitors to vdd follows the rail while vmid rises about 0.9 V a volt (0.65 V a volt at ss_cold, where the preset switch is nearly off at the 0.91 V trip), and the bias core's current rises 15 % with the rail; in the CI run at commit f051c08, with the undegenerated V-to-I pair, all three start runs ran past the bench's 45-minute limit, and their cost with the new pair has not been measured |
 | logic_bench | at most 0 |  |  |  |  |  | not measured | not built: the self-checking bench around the model does not exist yet |
 | logic_reset | at most 0 |  |  |  |  |  | not measured | not built: the Icarus reset test does not exist yet |
 | flow_setup | at least 0 |  | ns |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 | flow_hold | at least 0 |  | ns |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 | flow_violations | at most 0 |  |  |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 
-Table of the `signoff run` that ended on 2026-12-20 20:35 UTC at commit efd12b7, copied by scripts/results_table.py with each open row's reason from signoff/pending.
-That run was part of .ci/run on a fresh clone, which took 5867 s (98 minutes) of wall time on 8 cores.
+Table of the `signoff run` that ended on 2026-12-21 02:49 UTC at commit f051c08, copied by scripts/results_table.py with each open row's reason from signoff/pending.
+That run was part of .ci/run on a fresh clone, which took 6063 s (101 minutes) of wall time on 8 cores.
 <!-- results:end -->
 
 ## Use
