@@ -363,7 +363,7 @@ only 52 mV, so the figures above use +-5 mV steps.
 In the circuit the detector bench, which now prints the crossover from its own detector gain, a ring
 gain over +-5 mV about the lock level and the integrator's capacitance at the corner, gives 14.3 and
 14.5 kHz at tt, 15.3 and 21.2 kHz at ss_cold and 13.2 and 13.8 kHz at ff_hot at 1.08 and 1.32 V
-(``signoff sim`` at each corner during this change). The cut had been sized with 80 pF at every
+(``signoff sim`` at each corner on the circuit of commit f051c08, 2026-12-21). The cut had been sized with 80 pF at every
 corner, but cap_cmim gives the integrator 72 pF at ss_cold and 88 pF at ff_hot, which spreads the
 crossover 22 % further. ss_cold at 1.32 V is 6 % above the band, because its lock level moves 5 mV
 toward the pair's balance as the supply rises, where tt's moves 24 mV away from it. The lock runs

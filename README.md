@@ -48,7 +48,7 @@ positive at every corner and supply end, 0.72 uA a unit ratio (ff_hot, 1.08 V) t
 1.32 V), and it prints the loop's crossover from that gain, the ring's gain about its lock level and
 the integrator's capacitance at the corner: 14.3 and 14.5 kHz at tt, 15.3 and 21.2 kHz at ss_cold and
 13.2 and 13.8 kHz at ff_hot at 1.08 and 1.32 V (`signoff sim` of the detector bench at each corner
-during this change), so ss_cold at 1.32 V is still above the 13 to 20 kHz band. In the mismatch
+on the circuit of commit f051c08, 2026-12-21), so ss_cold at 1.32 V is still above the 13 to 20 kHz band. In the mismatch
 samples of the CI run it falls as low as 4.7 kHz, where the pair runs out of steering range.
 
 Each CI bench's CPU, single-threaded, with eight runs sharing the machine in the same CI run:
