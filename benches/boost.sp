@@ -6,7 +6,8 @@ cb booster loop gain with the choppers static
 vdd vdd 0 {vdd}
 
 * bias from the bias cell, its ring output into a copy of the ring's input diode
-xbias vdd 0 vdd ready ibcb ibring rep bias
+xbias vdd 0 vdd ready ibcb ibring rep ibint bias
+xlint ibint ibint 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vib ibcb ib 0
 xmring ibring ibring 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vch ch 0 {vdd}

@@ -10,7 +10,8 @@ ring oscillator frequency over the vc2 window
 vsup vdd 0 {vdd}
 vload vddl 0 {vdd}
 * bias from the bias cell, and the buffer with its choppers static for its replica of dio (rep)
-xbias vdd 0 vdd bready ibcb ib rep bias
+xbias vdd 0 vdd bready ibcb ib rep ibint bias
+xlint ibint ibint 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb vdd 0 cbp cbn vdd 0 vdd 0 ibcb cbo rep cb
 ecbo cbo 0 vmid 0 1
 * the buffer's floating inputs start near their level, where plain newton from zero diverged

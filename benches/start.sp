@@ -20,7 +20,8 @@ vsup vdd 0 pwl(0 0 {tsup} 0 {tsup+ramp} {vstop > 0 ? vstop : vdd})
 vsen enx 0 pwl(0 0 {ten} 0 {ten+ten_rise} {vstop > 0 ? vstop : vdd})
 ren enx en 1k
 
-xbias vdd 0 en ready ibcb ibring rep bias
+xbias vdd 0 en ready ibcb ibring rep ibint bias
+xlint ibint ibint 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vmrg ibring ibr 0
 xring vdd 0 en ready vc2 ibr rep vmid t0 t1 t2 t3 t4 t5 t6 t7 t8 ring
 * the notch is parked on its transfer phase, so vc2 holds the preset level once released

@@ -43,7 +43,8 @@ def replica_level(env, folder, vdd):
         body = "\n".join([
             name, f".include {env['header']}", f".include {env['netlist']}",
             f"vsup vdd 0 {vdd}",
-            "xbias vdd 0 vdd ready ibcb ibring rep bias",
+            "xbias vdd 0 vdd ready ibcb ibring rep ibint bias",
+            "xlint ibint ibint 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
             openloop.ring_bias_load(text),
             "xcb vdd 0 cbp cbn vdd 0 vdd 0 ibcb cbo rep cb",
             "ecbo cbo 0 rep 0 1",
@@ -71,7 +72,8 @@ def ring_frequencies(env, folder, vdd, levels, name):
         body = "\n".join([
             run_name, f".include {env['header']}", f".include {env['netlist']}",
             f"vsup vdd 0 {vdd}",
-            "xbias vdd 0 vdd ready ibcb ibring 0 bias",
+            "xbias vdd 0 vdd ready ibcb ibring 0 ibint bias",
+            "xlint ibint ibint 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
             "xlcb ibcb ibcb 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
             f"vrep rep 0 {replica:.6f}",
             f"vvc2 vc2x 0 {level:.6f}",

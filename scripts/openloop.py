@@ -92,7 +92,8 @@ def bias_lines(netlist, cb_bias="ib"):
     if not re.search(r"(?im)^\.subckt\s+bias\s", text):
         raise measure.MeasureError(f"{netlist}: no bias cell; the bench must list it among its cells")
     return "\n".join([
-        "xbias vdd 0 vdd ready ibcb ibring rep bias",
+        "xbias vdd 0 vdd ready ibcb ibring rep ibint bias",
+        "xlint ibint ibint 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
         ring_bias_load(text),
         f"vib ibcb {cb_bias} 0",
     ])

@@ -1,4 +1,4 @@
-.subckt bias vdd vss en ready ibcb ibring irep
+.subckt bias vdd vss en ready ibcb ibring irep ibint
 * beta multiplier in weak inversion, 0.2 uA a branch: i = n ut ln(4) / r
 xmn1 ng ng vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * four unit devices, so the 4:1 ratio holds under mismatch
@@ -29,6 +29,10 @@ xso2 ibring enb oring vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 * an eighth of the ring current stays on while en is low, so that the ring's
 * mid-window level keeps driving the integrator's preset
 xmo2t ibring pg vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* integrator amplifier bias, one branch current, stopped with en like the buffer's
+xmo4 oint pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xso4 ibint enb oint vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * keep-alive sink for the buffer's replica of dio while en is low, sized so that rep sits within 11 mv of
 * its running level at every corner and supply end; off while en is high, where two sink-finger copies of

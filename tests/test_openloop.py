@@ -27,7 +27,7 @@ TAP_BUFFERS = "".join(
     f"xop{k} tap{k} b{k} vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1\n"
     f"xon{k} tap{k} b{k} vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1\n" for k in (0, 1, 8))
 RING = RING_HEAD + TAP_BUFFERS + """.ends ring
-.subckt bias vdd vss en ready ibcb ibring irep
+.subckt bias vdd vss en ready ibcb ibring irep ibint
 .ends bias
 """
 
