@@ -13,8 +13,9 @@ vch ch 0 {vdd}
 vchb chb 0 0
 vchq chq 0 {vdd}
 vchqb chqb 0 0
-* the vc1 window follows the supply: 0.40 to 0.71 V at 1.08 V, 0.45 to 0.75 V at 1.32 V
-vout out 0 {0.555 + (vdd - 1.08) * 0.045 / 0.24}
+* vc1 about rep, the window that the integrator's amplifier holds it in
+erep repx 0 rep 0 1
+vout repx out 0
 ip 0 inp 0
 in 0 inn 0
 vcell vdd vcell 0
@@ -22,17 +23,14 @@ xdut vcell 0 inp inn ch chb chq chqb ib out rep cb
 
 .control
 * cell supply with no bridge current, vc1 at mid-window
-save i(vcell) i(vib) v(vdd) v(inp) v(xdut.xcore.sa) v(xdut.xcore.dio) @n.xdut.xcore.xmka.nsg13_lv_nmos[ids]
+save i(vcell) i(vib) v(vdd) v(inp) v(rep) v(xdut.xcore.sa) v(xdut.xcore.dio) @n.xdut.xcore.xmka.nsg13_lv_nmos[ids]
 op
 let idd_ua = i(vcell) * 1e6
 let ib_ua = i(vib) * 1e6
 let vdio = v(xdut.xcore.dio)
-let vc1_low = 0.40 + (v(vdd) - 1.08) * 0.05 / 0.24
-let vc1_high = 0.71 + (v(vdd) - 1.08) * 0.04 / 0.24
-let vc1_span = vc1_high - vc1_low
-set vc1_low = $&vc1_low
-set vc1_high = $&vc1_high
-set vc1_span = $&vc1_span
+let vrep = v(rep)
+let vc1_low = vrep - 0.05
+let vc1_high = vrep + 0.05
 let ron_ch1 = (v(xdut.xcore.sa) - v(inp)) / @n.xdut.xcore.xmka.nsg13_lv_nmos[ids]
 
 * each input at both bridge peaks, vc1 at both window ends
@@ -47,7 +45,7 @@ save @n.xdut.xcore.xmkx.nsg13_lv_pmos[vds] @n.xdut.xcore.xmkx.nsg13_lv_pmos[vdss
 save @n.xdut.xcore.xmko.nsg13_lv_pmos[vds] @n.xdut.xcore.xmko.nsg13_lv_pmos[vdss]
 save @n.xdut.xcore.xmip.nsg13_lv_pmos[vds] @n.xdut.xcore.xmip.nsg13_lv_pmos[vdss]
 save @n.xdut.xcore.xmin.nsg13_lv_pmos[vds] @n.xdut.xcore.xmin.nsg13_lv_pmos[vdss]
-dc ip -2u 2u 4u vout $vc1_low $vc1_high $vc1_span
+dc ip -2u 2u 4u vout -0.05 0.05 0.1
 let sink_p_1 = vecmin(@n.xdut.xcore.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmsp.nsg13_lv_nmos[vdss])
 let sink_n_1 = vecmin(@n.xdut.xcore.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmsn.nsg13_lv_nmos[vdss])
 let casc_a_1 = vecmin(@n.xdut.xcore.xmka.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmka.nsg13_lv_nmos[vdss])
@@ -63,7 +61,7 @@ let dio_1 = vecmin(v(xdut.xcore.dio))
 let inp_lo_1 = vecmin(v(inp))
 let inn_lo_1 = vecmin(v(inn))
 
-dc in -2u 2u 4u vout $vc1_low $vc1_high $vc1_span
+dc in -2u 2u 4u vout -0.05 0.05 0.1
 let sink_p_2 = vecmin(@n.xdut.xcore.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmsp.nsg13_lv_nmos[vdss])
 let sink_n_2 = vecmin(@n.xdut.xcore.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmsn.nsg13_lv_nmos[vdss])
 let casc_a_2 = vecmin(@n.xdut.xcore.xmka.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmka.nsg13_lv_nmos[vdss])
@@ -99,8 +97,9 @@ let vdio = op1.vdio
 let ron_ch1 = op1.ron_ch1
 let vc1_low = op1.vc1_low
 let vc1_high = op1.vc1_high
+let vrep = op1.vrep
 print vbridge_max vbridge_min vdio_min
 print sat_sink_p sat_sink_n sat_casc_a sat_casc_b sat_mir_1 sat_mir_2 sat_pcas_x sat_pcas_o sat_boost_p sat_boost_n
-print idd_ua ib_ua vdio ron_ch1 vc1_low vc1_high
+print idd_ua ib_ua vdio vrep ron_ch1 vc1_low vc1_high
 .endc
 .end
