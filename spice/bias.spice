@@ -1,37 +1,54 @@
 .subckt bias vdd vss en ready ibcb ibring irep ibint
-* beta multiplier in weak inversion, 0.2 uA a branch: i = n ut ln(4) / r
+* beta multiplier in weak inversion, 0.25 uA a branch: i = n ut ln(4) / r
 xmn1 ng ng vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* weak diode on top of xmn1, for the gate of the pair's cascode
+xmn1t ng2 ng2 ng vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * four unit devices, so the 4:1 ratio holds under mismatch
-xmn2a pg ng ns vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn2b pg ng ns vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn2c pg ng ns vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn2d pg ng ns vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* about 230 kohm, rhigh keeps it to 90 um
-xrs ns vss vss rhigh w=0.5u l=84u
-* core nodes decoupled, so that the loop of the two mirrors cannot ring at 0.2 uA
+xmn2a nb ng ns vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn2b nb ng ns vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn2c nb ng ns vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn2d nb ng ns vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the pair's cascode, at 64 times the density of xmn1t, so the pair's drain follows ng and not the rail
+xmnc pg ng2 nb vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* about 170 kohm
+xrs ns vss vss rhigh w=0.5u l=62u
+* core nodes decoupled, so that the loop of the two mirrors cannot ring at 0.25 uA
 xcpg pg vdd cap_cmim w=10u l=10u
 xcng ng vss cap_cmim w=10u l=10u
-* long pmos mirror for matching at 0.2 uA
-xmp1 ng pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* long pmos mirror for matching at 0.25 uA
+xmp1 pa pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2 pg pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* every pmos mirror device has a cascode on pc, which holds its drain 0.1 to 0.3 v below the rail
+* over corners; with the drains on the rail the current rose 6 to 10 % from 1.08 to 1.32 v
+xmpc ng2 pc pa vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* cascode gate, a weak diode on a quarter branch, about 0.17 v below pg at tt
+xmcn nc ng vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cascoded, because its current sets the mirror devices' drain level
+xmcc pc ng2 nc vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcp pc pc vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * outputs, 2.5 times the branch current each
 * the core keeps running while en is low, and series switches stop the outputs,
 * because switching the mirror gates would share charge with pg and upset the core
-xmo1a ocb pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmo1b ocb pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmo1c ocb pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmo1a xcb pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmo1b xcb pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmo1c xcb pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmc1 ocb pc xcb vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xso1 ibcb enb ocb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmo2a oring pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmo2b oring pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmo2c oring pg vdd vdd sg13_lv_pmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xso2 ibring enb oring vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the ring's switch sits above the cascode, which the trickle shares while en is low
+xso2 xring enb oring vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * an eighth of the ring current stays on while en is low, so that the ring's
 * mid-window level keeps driving the integrator's preset
-xmo2t ibring pg vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmo2t xring pg vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmc2 ibring pc xring vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * integrator amplifier bias, one branch current, stopped with en like the buffer's
-xmo4 oint pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmo4 xint pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmc4 oint pc xint vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xso4 ibint enb oint vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * keep-alive sink for the buffer's replica of dio while en is low, sized so that rep sits within 11 mv of
@@ -40,21 +57,26 @@ xso4 ibint enb oint vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xmo3 orep ng vss vss sg13_lv_nmos w=7.6u l=1u ng=1 as=2.584p ad=2.584p ps=15.88u pd=15.88u
 xso3 irep enb orep vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* start-up: a few nA pull up sense, which twice the core current pulls down
-xmsu sense vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* start-up: a weak pull-up on sense against twice the core current
+* the pull-up is gated by ng2, because with its gate on vss it outgrew xmsd at ss_cold 1.32 v
+xmsu sense ng2 vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmsd sense ng vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* long, so that it leaks nothing into pg once sense is low
-xmst pg sense vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* long, and sourced at ns, so that its gate sits below its source once the core runs;
+* what it still leaks at ff_hot flows through the resistor, so it displaces pair current
+* instead of adding to the mirror's
+xmst pg sense ns vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* the cascode gate has no current either until ng rises; its leakage only moves the mirror drains
+xmsc pc sense vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * enable
 xeni en enb vdd vss bias_inv
 
 * rail trip
-* railok rises once vdd exceeds vgs(xmtd) + i r(xrt) + vsg(xmt1), 0.73 to 0.95 v over corners;
+* railok rises once vdd exceeds vgs(xmtd) + i r(xrt) + vsg(xmt1), 0.77 to 0.93 v over corners;
 * the resistor's ptat drop cancels the falling thresholds of two wide devices in weak inversion
 xmt2 tg pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* about 2 mohm, the ptat share of the trip
-xrt tg td vss rhigh w=0.5u l=735u
+* about 1.7 mohm, the ptat share of the trip
+xrt tg td vss rhigh w=0.5u l=610u
 * wide, for the steepest fall with temperature
 xmtd td td vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmt1 railok tg vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -67,10 +89,10 @@ xgp guard pg vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 xgn guard tg vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xgd railok guard vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ready: a 50 nA copy charges 0.6 pF past an inverter threshold near 0.7 vdd, 5 to 8 us after the trip;
-* the loop corrects what the preset has not settled by then, and a longer delay pushes lock past the first windows
+* ready: a 60 nA copy charges 0.18 pF past an inverter threshold near 0.7 vdd, about 2 us after the trip;
+* the preset only has to short the integrator's capacitor by then
 xmrc tim pg vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xct tim vss cap_cmim w=20u l=20u
+xct tim vss cap_cmim w=11u l=11u
 * wide, so that it holds tim while the start-up pulls pg to ground below 0.5 v
 xrst tim hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xhold en railok hold vdd vss bias_nand2
@@ -81,6 +103,8 @@ xrd2 rdb ready vdd vss bias_inv
 * estimated wire loads
 cwire_pg pg vss 5f
 cwire_ng ng vss 5f
+cwire_ng2 ng2 vss 3f
+cwire_pc pc vss 5f
 cwire_ready ready vss 2f
 .ends bias
 
