@@ -6,7 +6,7 @@ LONG_CONFIG := benches/long.toml
 IVERILOG ?= iverilog
 YOSYS ?= yosys
 
-.PHONY: all cosim counter lock crossed noise test check clean
+.PHONY: all cosim counter lock supply-loop crossed noise test check clean
 
 all: cosim counter
 
@@ -27,8 +27,12 @@ build/counter/synth.json: rtl/counter.sv
 lock: cosim
 	CONFIG=$(LONG_CONFIG) LOCK_RUN=full scripts/run_corner.sh lock $(CORNER) $(TEMP) $(VDD)
 
+# the supply bench with the closed loop at both supply ends, past a CI run's limit
+supply-loop:
+	CONFIG=$(LONG_CONFIG) SUPPLY_LOOP=1 scripts/run_corner.sh supply $(CORNER) $(TEMP) $(VDD)
+
 # each block's shortest bench at ss 125 C and ff -40 C, both supply ends; the table goes into README.md
-CROSSED_BENCHES := bias_dc cb_dc boost bridge_ac ring_range integrator
+CROSSED_BENCHES := bias_dc cb_dc boost ring_range integrator
 crossed:
 	mkdir -p build
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high \

@@ -53,10 +53,9 @@ xlint1 ibint1 ibint1 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * standby: bias, held ring and preset integrator with enable low
 vstb vdds 0 {vdd}
 xb3 vdds 0 0 ready3 ib3 ibr3 rep3 ibint2 bias
-xlint2 ibint2 ibint2 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc3 vdds 0 cp3 cn3 vdds 0 vdds 0 ib3 vmid3 rep3 cb
 xr3 vdds 0 0 ready3 vc23 ibr3 rep3 vmid3 s0 s1 s2 s3 s4 s5 s6 s7 s8 ring
-xi3 vdds 0 0 ready3 vmid3 vc13 vc23 0 0 integrator
+xi3 vdds 0 0 ready3 ibint2 rep3 vmid3 vc13 vc23 0 0 integrator
 * a small current through the preset switch gives its resistance at the vmid level
 ipre 0 vc13 100n
 

@@ -5,7 +5,7 @@ xb d d d dn dn dn op on 0 bridge
 vop op 0 0
 von on 0 0
 .control
-ac lin 201 150k 350k
+ac lin 501 100k 600k
 let idiff = i(vop) - i(von)
 let ph = cph(idiff)
 meas ac f0 when ph=0

@@ -21,21 +21,19 @@ vsen enx 0 pwl(0 0 {ten} 0 {ten+ten_rise} {vstop > 0 ? vstop : vdd})
 ren enx en 1k
 
 xbias vdd 0 en ready ibcb ibring rep ibint bias
-xlint ibint ibint 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vmrg ibring ibr 0
 xring vdd 0 en ready vc2 ibr rep vmid t0 t1 t2 t3 t4 t5 t6 t7 t8 ring
 * the notch is parked on its transfer phase, so vc2 holds the preset level once released
 vq q 0 0
 rq0 q q0 1k
 rq1 q q1 1k
-xint vdd 0 en ready vmid vc1 vc2 q0 q1 integrator
+xint vdd 0 en ready ibint rep vmid vc1 vc2 q0 q1 integrator
 * the reference run forces vc2 to the preset level
 evc2 vc2f 0 vmid 0 1
 rvc2 vc2f vc2 {rforce}
-* the buffer on the bias output, for its replica of dio that sets vmid; choppers static, its output held at vmid
+* the buffer on the bias output, for its replica of dio that sets vmid; choppers static, its output into vc1
 vmcb ibcb dcb 0
-xcb vdd 0 cbp cbn vdd 0 vdd 0 dcb cbo rep cb
-ecbo cbo 0 vmid 0 1
+xcb vdd 0 cbp cbn vdd 0 vdd 0 dcb vc1 rep cb
 * divider and combiner gate loads on the taps
 cl0 t0 0 4f
 cl1 t1 0 4f

@@ -384,3 +384,118 @@ third coarse ring level ('trouble with node xbias.ng'). The same deck with that 
 converged. ngspice starts each analysis of a control block from the end of the previous one, here
 a running ring at another level, and Newton met the NaN iterate of the design review's fault 21.
 Each level of a ring search is now a run of its own.
+
+Combiner cost
+-------------
+
+The second-cut combiner (nine NAND2 pulses, three NAND3, a NOR3 and an inverter, 62 MOS) put four
+gate levels behind every tap edge. Two replacements were tried in a lock deck of the whole circuit
+at tt run for 16 us from power-up (EN at 2.05 us), on the circuit of commit 0ec9d9a with only the
+combiner swapped: three AOI222 gates into a NAND3 (42 MOS, two levels) took 370 CPU-seconds and
+13058 time points, and one complex gate (the nine pulse pairs as parallel NMOS branches, the pull-up
+as nine parallel PMOS pairs in series, 36 MOS, one level) took 297 CPU-seconds and 12277 points,
+against 449 and 15206 for the second cut. The ring ran at the same 0.96242 MHz in all three, and
+clk9 counted 8.989 edges a ring period over the last 40 % of the run. The one-level gate is in the
+circuit. At ss_cold the same deck gave 9.016 clk9 edges a ring period over its last 40 % (14 us
+run), so the nine-deep pull-up keeps up at 14 MHz.
+
+Both new combiners stopped with 'timestep too small' in a different deck, the whole circuit started
+near lock from ``.ic`` at 0.697 V on VC1 and VC2 (1.93 us into the run with the one-level gate, 4.80
+us with the AOI222 gates), while the second-cut combiner ran that deck for 8 us. The stops are the
+NaN iterate of the design review's fault 21; the device behind them was not found. The lock deck,
+which is the CI run, powers up from zero with ``uic`` and ran clean with each of them.
+
+Bias current over the rail
+--------------------------
+
+The second-cut bias cell's outputs rose 9.0, 11.6 and 7.2 % from 1.08 to 1.32 V at tt, ss_cold and
+ff_hot (a helper's DC sweep of the supply), because the PMOS mirror and the 4:1 pair had their
+drains near the rail and gained about 20 % from channel-length modulation. The core, the pair and
+every output now have cascodes: the pair's NMOS cascode takes its gate from a weak diode stacked on
+the core diode, and the PMOS cascodes take theirs (pc) from a weak PMOS diode on a quarter-branch
+sink with its own cascode. ``benches/bias_dc.sp`` gives 0.42 to 0.71 % at tt, ss_cold, ff_hot and
+the crossed corners (helper runs of ``signoff sim`` on the cell of commit 483cc72). Failures met on the way:
+
+- Cascodes gated from pg itself held the mirror drains only 44 to 65 mV below the rail; the mirrors
+  left saturation and the change over the rail rose to 26 %.
+- An uncascoded sink for pc moved pc by 16 to 43 mV over the rail, 1.5 % on the outputs at ss_cold.
+- The start-up pull-up with its gate on vss outgrew its pull-down at ss_cold 1.32 V, so the start
+  devices leaked a current into pg that grew with the rail. It is gated from the stacked diode now.
+- The old start device (0.3/1 um from pg to vss) leaked about 5 % of the output current at ff_hot.
+  At 0.15/20 um with its source at the resistor node it leaks 0.15 % and still starts the core in
+  0.5 us at ss_cold.
+- Cascoding cut the core current by 26 %, and the flat core raised the rail trip from 0.83 to 0.93 V
+  at tt. The core resistor went from 84 to 62 um and the trip resistor from 735 to 610 um.
+
+The ready timer's capacitor is a quarter of its old area, so ready follows the rail trip by 1.7 to
+2.0 us. Note that the absolute currents at ss_cold and ff_hot moved, because the rail no longer
+moves them: ibcb is 0.439 uA at ss_cold (0.415 before) and 0.843 uA at ff_hot (0.913 before).
+
+Active integrator
+-----------------
+
+The integrator's amplifier is an NMOS pair with VC1 on the diode side, a PMOS mirror, a lead network
+(0.67 Mohm of rhigh with 1.94 pF on the first stage's output) and a class-AB output whose NMOS gate
+is coupled to the first stage through 1.94 pF and rests at the bias diode through 2 Mohm. The 80 pF
+sits from VC1 to the output, 10 pF from VC1 to vss, and the notch samples the output. Its loop,
+broken in AC with the buffer's output as the source, has 73.6 to 74.0 degrees of margin at the three
+corners, and it holds VC1 0.5 to 1.8 mV from rep (``benches/integrator.sp``, helper runs on the cell
+now in the circuit). Failures met on the way:
+
+- Breaking the loop with a series source left Newton without a DC solution, and the run fell back
+  to a transient operating point with the output at a rail. The bench now breaks the loop with
+  1 Gohm and 1 F, gives the floating notch nodes 1 Gohm, and prints the output gate's offset from its
+  resistor's end to show a true DC solution.
+- The output NMOS copies the bias diode at a much higher drain voltage and drew twice its ratio. It
+  is 1.2 um wide.
+- The notch switches' PMOS wells at vdd leaked 305 pA into VC2 at ff_hot. With the wells at vmid it
+  is 68 pA.
+- A wider output PMOS did not reduce VC1's excursion under a square current. The limit is the first
+  stage's swing through the lead network.
+
+With VC2's hold (38 fF) and the sharing capacitors (0.6 pF) referred to vmid, the whole circuit at
+tt settled at 0.969 of 4 f0 and ff_hot locked at 0.967 with the legs at 52.1, 90.5 and 127.1 degrees
+(lock bench at ff_hot and a 60 us lock deck at tt, on the cell as the helper handed it back). The
+sampling steps moved vmid, which only a follower drives, and the switches' charge moved VC2 41 mV
+peak to peak, so the ring's period varied 8 % within each drive period (976 against 1033 to 1046 ns
+at tt). With the capacitors on vss and sized 2 pF and 0.5 pF the ripple is 3.4 mV peak to peak and
+the notch's delay 0.816 of a drive period (notch_step at tt), and the ring's period settles without a
+pattern a drive period (a 40 us lock deck at tt, hand run). VC1 still moves up to 39 mV from rep
+within a drive period with the real buffer, against the 10 mV planned (detector bench at tt).
+
+Start of the bridge
+-------------------
+
+Whether the loop is released from the preset or started near lock from ``.ic``, the bridge starts
+from its operating point, and the current it takes while its capacitors reach their periodic state
+reaches the integrator. VC2 rises about 30 mV in the first few microseconds, which puts the ring
+17 % fast after the preset and 24 % fast in the supply bench's closed loop at tt, and the loop then
+takes two to three time constants of 12 to 15 us to come back. In the supply bench a 30 us end was
+shorter than the fitted time constant (29.6 us), so the fit was refused, and the closed loop now runs
+only under ``make supply-loop`` with 60 us an end. Holding the integrator's preset for a few drive
+periods after the ring starts would let the bridge settle before the loop closes.
+
+Ring base from rsil
+-------------------
+
+A helper's first attempt put the ring's base current through 1.74 Mohm of rsil (124 mm in eight
+pieces) across the supply less a PMOS diode's drop. It held the balance within 0.5 % of 4 f0 at tt,
+but the ring's effective swing hardly depends on the threshold that the diode removes: at ss_cold
+the balance sat 13.5 % below 4 f0 and moved 22 % from 1.08 to 1.32 V, and the ring drew 3.2 uA at tt
+(``ring_range`` helper runs at tt, ss_cold, ff_hot and the crossed corners). The ring keeps its
+second-cut base, with the pair's gates swapped so that it speeds up as VC2 rises, as the inverting
+integrator needs. A replica near mid-supply (the trip point of a long-channel inverter with its
+input on its output, 0.53 to 0.64 V from 1.08 to 1.32 V at tt in the helper's scratch runs) copied
+onto a smaller rsil is the next attempt.
+
+Buffer's PMOS stack at ff_hot
+-----------------------------
+
+At ff_hot with no bridge current and VC1 at rep the mirror has 0.314 V across it against a saturation
+voltage of 0.225 V, and the diode-side cascode 0.109 V against 0.169 V. The cascode's threshold is
+0.356 V against the mirror's 0.244 V, from body effect. The room left for both saturation voltages
+is only 28 mV at that corner, so no cascode bias alone can hold both in saturation at the bridge's
+peaks. Putting the cascodes' wells on their sources and resizing the bias diode moved the split
+between the two but did not widen the room, and 60 um cascodes moved the operating point elsewhere
+(hand runs of an operating-point deck at tt, ss_cold and ff_hot, on copies of the cell of commit
+1b056be). This stays on the pending list as cb_headroom.

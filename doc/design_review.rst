@@ -8,6 +8,9 @@ run) and reported only faults they could show. A second reading of the plan and 
 added cases R1 and R2. The first cut was then reviewed by reading its netlists and by open-loop and
 block runs at the three corners, with the whole-circuit runs repeated one change at a time (cases 19
 to 32), and the revised plan was read once more against its changed sections (cases 33 to 37). The
+second cut was reviewed by reading its netlists, benches and tests, by block runs at both supply
+ends and at crossed corners, and by running its tests on copies of the code with one mistake
+planted in each (cases 38 to 48), and its revised plan was read once more (cases 49 to 53). The
 table gives each case, its severity, the fix and the test or run that covers it. A run named here
 that has not been made yet is marked so.
 
@@ -275,3 +278,113 @@ that has not been made yet is marked so.
      - code at ff_hot
      - 64 us windows at ff_hot (REF_CLK 0.5 MHz, TCONV 5), 32 us at tt and 16 us at ss_cold.
      - ``tests/test_measure.py`` checks that every corner's window holds 230 counts or more.
+   * - 38
+     - The supply row's figure came from an open-loop detector deck with VC1 held by an ideal source
+       at a level from a ring run, with no integrator, notch or preset.
+     - supply row could pass without a locked run
+     - The supply bench closes the loop at each supply end, started from the open-loop zero found in
+       the same command, and takes the locked frequency as the final value of a fit of the settling
+       exponential; it prints the open-loop zero beside it.
+     - ``scripts/supply_bench.py`` at every corner; ``tests/test_supply_bench.py`` and
+       ``tests/test_settling.py`` on records of known answer.
+   * - 39
+     - The buffer-loaded bridge centre moves +1408, +3369 and +502 ppm between supply ends at tt,
+       ss_cold and ff_hot, because the bias current rises 7 to 12 % with the rail and the booster's
+       gain with it.
+     - supply at tt and ss_cold
+     - Bias core and outputs cascoded, every output within 0.71 % over the rail at the three corners
+       and the crossed ones. The booster's loop gain at f_drv is not raised yet (pending:
+       loaded_centre).
+     - ``benches/bias_dc.sp`` prints each output's change over the rail (ibcb_supply_pct and the
+       others); a bench of the loaded centre at both supply ends is not built yet.
+   * - 40
+     - At ff_hot the output PMOS cascode sits in triode at the lock level, so the output conductance
+       is 121 to 154 nS, and cb_dc never swept VC1 up to the lock level.
+     - supply at ff_hot
+     - VC1 held at rep by the active integrator; cb_dc sweeps VC1 over rep +- 50 mV. The cascode bias
+       that tracks the mirror is not done yet (pending: cb_headroom).
+     - ``benches/cb_dc.sp`` at every corner.
+   * - 41
+     - About -1900 ppm at tt and +4600 ppm at ff_hot of the measured supply shift is explained by no
+       isolated term.
+     - supply
+     - Each term of the supply table to be measured with one cause isolated; not done yet (pending:
+       supply_terms).
+     - not built yet
+   * - 42
+     - With ff devices, bcs passives and -40 C the fully steered ring reaches only 0.90 of 4 f0.
+     - no reading at an allowed corner
+     - Base current from rsil across a replica of the ring's swing. One attempt (rsil across the
+       supply less a PMOS diode's drop) missed ss_cold by 13.5 % and moved 22 % over the rail, so the
+       ring keeps its second-cut base (pending: ring_range_crossed).
+     - ``make crossed`` (benches/crossed.toml), ring_range at the crossed corners.
+   * - 43
+     - With ss devices, wcs passives and 125 C the lock sits 98 mV past vmid and the crossover falls
+       near 6 kHz.
+     - lock time and supply at a crossed corner
+     - As case 42.
+     - ``make crossed``.
+   * - 44
+     - With ff devices, bcs passives, 125 C and 1.32 V the PMOS cascodes are 112 and 133 mV short of
+       saturation and the output conductance is about 400 nS.
+     - lock at a crossed corner
+     - VC1 held at rep; the tracking cascode bias is not done yet (pending: cb_headroom).
+     - cb_dc in ``make crossed``.
+   * - 45
+     - Only 55 mV lies across the ring's base resistor, so a millivolt of base-device offset moves the
+       base current 1.8 % and one detector sample's crossover falls to 4.7 kHz.
+     - lock time and margin over mismatch
+     - As case 42 (pending: crossover).
+     - detector bench over the mismatch set.
+   * - 46
+     - The tests passed on copies of the code with code_ratio's 36 changed to 18, 4 f0 changed to
+       2 f0, the count taken at the window's start, settle_time taking the first entry into the band,
+       the noise gain doubled and supply_c's sign flipped; the bench mains had no known-answer test.
+     - a wrong figure could pass CI
+     - Known-answer tests of the lock analysis, the noise estimate, the detector's run and main, the
+       supply bench's main and the settling fit. Each of those copies now fails a test.
+       ``measure.worst`` was used by no bench and is removed.
+     - ``tests/test_lock_bench.py``, ``tests/test_noise_bench.py``, ``tests/test_openloop.py``,
+       ``tests/test_supply_bench.py``, ``tests/test_settling.py``.
+   * - 47
+     - The start bench ran past its limit at every corner, judged two of the bias cell's currents,
+       never showed the zero-current start and held the buffer's output with an ideal source.
+     - start row unmeasured
+     - The buffer's output now drives the integrator as in the circuit; ready follows the rail trip
+       by about 2 us. The 1 ms ramp still runs the ring from the trip (pending: start).
+     - ``benches/start.sp``.
+   * - 48
+     - CI took 101 minutes, and the combiner took 42 % of a whole-circuit run's device evaluations.
+     - the next landings fail CI
+     - The combiner is one complex gate a tap edge (36 MOS against 62), which cut a 16 us tt run
+       from 449 to 297 CPU-seconds (hand runs of the same deck at commit 0ec9d9a).
+     - each bench's CPU and CI's wall time in the README.
+   * - 49
+     - The buffer's output current reverses by up to 4.5 uA at each CH1 edge onto VC1, which an
+       amplifier of this power cannot follow.
+     - lock_ratio and supply
+     - 10 pF of cap_cmim from VC1 to vss beside the 80 pF.
+     - ``benches/integrator.sp`` prints VC1's excursion under a square current; the detector bench
+       prints it with the real buffer (vc1_peak_low_mv, vc1_peak_high_mv).
+   * - 50
+     - At ff_hot each millivolt of VC1 - dio is worth 208 ppm, and rep sat 4 to 6 mV above dio.
+     - supply at ff_hot
+     - An active integrator holds VC1 at rep (0.5 to 1.8 mV at the three corners).
+     - ``benches/integrator.sp`` (vc1_rep_mv); the detector bench (vc1_rep_low_mv, vc1_rep_high_mv).
+   * - 51
+     - The notch delayed the loop by a full drive period, which costs fll_pm about 8 degrees at
+       ff_hot.
+     - fll_pm at ff_hot
+     - VC2's hold is about a twentieth of the sharing capacitors, so the notch delays the loop by
+       0.72 to 0.78 of a drive period.
+     - ``benches/notch_step.sp`` (notch_delay_periods); the loop bench is not built yet.
+   * - 52
+     - ready rose 6.5 to 6.9 us after EN, and lock then came 31 to 35 us after EN.
+     - CI windows
+     - ready about 2 us after the rail trip (1.7 to 2.0 us at the three corners).
+     - ``benches/bias_dc.sp`` (ready_us); the lock bench at every corner.
+   * - 53
+     - The CI budget reached about 850 CPU-minutes, 106 minutes on 8 cores.
+     - CI time
+     - Per-bench budgets, the combiner cut and a closed-loop supply bench of two short ends.
+     - each bench's CPU and CI's wall time in the README.

@@ -96,18 +96,6 @@ def window_periods(ref_edges, window_start, window_stop):
     return whole, whole * period
 
 
-def worst(values, key=abs):
-    """The value with the largest key, the first one where two are equal."""
-    values = list(values)
-    if not values:
-        raise MeasureError("no values to pick a worst from")
-    best_index = 0
-    for index, value in enumerate(values):
-        if key(value) > key(values[best_index]):
-            best_index = index
-    return values[best_index]
-
-
 def chopped_noise(densities):
     """Baseband current noise density (A2/Hz) after a square-wave chopper.
 
@@ -131,3 +119,68 @@ def conversion_bandwidth(seconds):
     if seconds <= 0:
         raise MeasureError("window must be positive")
     return 1.0 / (2.0 * seconds)
+
+
+def block_frequency(edges, cycles):
+    """Frequency over each run of cycles whole periods between rising edges, at the run's middle."""
+    edges = np.asarray(edges, dtype=float)
+    if cycles < 1 or edges.size < cycles + 1:
+        raise MeasureError(f"fewer than {cycles + 1} edges for one block of {cycles} periods")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges must rise in time")
+    starts = edges[: edges.size - cycles : cycles]
+    stops = edges[cycles::cycles]
+    count = min(starts.size, stops.size)
+    starts, stops = starts[:count], stops[:count]
+    return 0.5 * (starts + stops), cycles / (stops - starts)
+
+
+def exponential_fit(times, values, constants, refinements=40):
+    """Least-squares fit of final + step exp(-(t - t_last) / tau).
+
+    The time constant is the best of those tried, refined by a golden-section search between its
+    neighbours in a fixed number of steps. Returns (final, tau, rms residual relative to final).
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    constants = np.sort(np.asarray(constants, dtype=float))
+    if times.shape != values.shape or times.size < 4:
+        raise MeasureError("an exponential fit needs four points or more, one a time")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("the settling record holds a value that is not finite")
+    if constants.size < 3 or constants[0] <= 0:
+        raise MeasureError("at least three positive time constants are needed")
+
+    def fit(tau):
+        shape = np.exp(-(times - times[-1]) / tau)
+        design = np.column_stack([np.ones_like(times), shape])
+        (final, step), *_ = np.linalg.lstsq(design, values, rcond=None)
+        residual = values - design @ np.array([final, step])
+        return float(np.sqrt(np.mean(residual ** 2)) / abs(final)), float(final)
+
+    errors = [fit(tau)[0] for tau in constants]
+    k = int(np.clip(np.argmin(errors), 1, constants.size - 2))
+    low, high = np.log(constants[k - 1]), np.log(constants[k + 1])
+    golden = (np.sqrt(5) - 1) / 2
+    for _ in range(refinements):
+        a, b = high - golden * (high - low), low + golden * (high - low)
+        if fit(np.exp(a))[0] < fit(np.exp(b))[0]:
+            high = b
+        else:
+            low = a
+    tau = float(np.exp(0.5 * (low + high)))
+    rms, final = fit(tau)
+    return final, tau, rms
+
+
+def settled_value(times, values, constants):
+    """Final value of a settling exponential, and its change when the last fitted time constant of
+    the record is left out, both relative. Returns (final, tau, rms residual, drift)."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    final, tau, rms = exponential_fit(times, values, constants)
+    if times.size < 2 or times[-1] - times[0] < 2 * tau:
+        raise MeasureError(f"the record is shorter than two time constants of {tau * 1e6:.1f} us")
+    earlier = times <= times[-1] - tau
+    before, _, _ = exponential_fit(times[earlier], values[earlier], constants)
+    return final, tau, rms, final / before - 1

@@ -14,8 +14,8 @@ import rawfile
 import spicerun
 
 ROOT = Path(__file__).resolve().parents[1]
-# the lock level sits near the replica of dio, 0.55 to 0.84 V over corners and supply ends
-SEARCH_LEVELS = (0.42, 0.52, 0.62, 0.72, 0.82)
+# VC2 about the V-to-I pair's balance at the replica level, inside the pair's steering range
+SEARCH_OFFSETS = (-0.06, -0.02, 0.02, 0.06)
 SEARCH_S = 6e-6
 SEARCH_SETTLE_S = 1.5e-6
 LEVEL_TOLERANCE = 0.3e-3
@@ -23,9 +23,14 @@ LEVEL_RUNS = 6
 PAIR_SPAN = 2e-3
 # where the ring's gain is low, run-to-run jitter of about 50 ppm hides a 0.3 mV step
 FREQUENCY_TOLERANCE = 1e-4
-CLOSED_S = 120e-6
-DRIFT_WINDOW_S = 10e-6
-DRIFT_LIMIT = 60e-6
+# the bridge's own start from its operating point kicks VC2 by about 30 mV (+24 % of ring frequency
+# at tt), so the fit starts after that kick has decayed and then spans about three loop time constants
+CLOSED_S = 60e-6
+CLOSED_SKIP_S = 20e-6
+# final value of the settling accepted with a residual and a drift below 20 ppm
+SETTLE_LIMIT = 20e-6
+TIME_CONSTANTS = tuple(float(x) for x in np.geomspace(2e-6, 40e-6, 40))
+DRIVE_CYCLES = 4
 STAGES = 9
 STEP_K = 5.0
 
@@ -92,22 +97,23 @@ def ring_frequencies(env, folder, vdd, levels, name):
 
 
 def ring_level(env, folder, vdd, target, name):
-    """VC2 for target to within LEVEL_TOLERANCE: the coarse levels, then a secant search on the
-    ring's relative error from the pair that brackets target.
+    """VC2 for target to within LEVEL_TOLERANCE: levels about the pair's balance, then a secant search
+    on the ring's relative error from the pair of levels that brackets target.
 
     Returns the level and the two runs nearest target, [(level, frequency), ...], from which the
     level for a nearby frequency is interpolated.
     """
-    frequencies = ring_frequencies(env, folder, vdd, SEARCH_LEVELS, f"{name}_coarse")
-    coarse = [(level, frequency) for level, frequency in zip(SEARCH_LEVELS, frequencies) if frequency]
+    balance = replica_level(env, folder, vdd)
+    levels = tuple(balance + offset for offset in SEARCH_OFFSETS)
+    frequencies = ring_frequencies(env, folder, vdd, levels, f"{name}_coarse")
+    coarse = [(level, frequency) for level, frequency in zip(levels, frequencies) if frequency]
     if len(coarse) < 2:
-        raise measure.MeasureError(f"the ring runs at fewer than two of the levels {SEARCH_LEVELS}")
-    # refuses a ring that does not slow down as vc2 rises
+        raise measure.MeasureError(f"the ring runs at fewer than two of the levels {levels}")
+    # refuses a ring that does not speed up as vc2 rises
     level_for(*zip(*coarse), target)
-    above = [point for point in coarse if point[1] > target]
-    below = [point for point in coarse if point[1] <= target]
-    if above and below:
-        (x0, f0), (x1, f1) = above[-1], below[0]
+    pairs = [(a, b) for a, b in zip(coarse[:-1], coarse[1:]) if (a[1] - target) * (b[1] - target) <= 0]
+    if pairs:
+        (x0, f0), (x1, f1) = pairs[0]
     else:
         (x0, f0), (x1, f1) = sorted(coarse, key=lambda point: abs(point[1] / target - 1))[:2]
     runs = []
@@ -121,7 +127,7 @@ def ring_level(env, folder, vdd, target, name):
 
     level, _ = openloop.secant(error, x0, x1, LEVEL_TOLERANCE, LEVEL_RUNS,
                                y0=f0 / target - 1, y1=f1 / target - 1,
-                               bounds=(min(SEARCH_LEVELS) - 0.2, max(SEARCH_LEVELS) + 0.2),
+                               bounds=(min(levels) - 0.2, max(levels) + 0.2),
                                y_tolerance=FREQUENCY_TOLERANCE)
     # the pair spans a few millivolts, so that run-to-run jitter cannot tilt its slope
     nearest = sorted(coarse + runs, key=lambda point: abs(point[1] / target - 1))
@@ -133,8 +139,8 @@ def level_for(levels, frequencies, target):
     """Interpolate, or extrapolate from the nearest pair, the level that gives target."""
     levels = np.asarray(levels, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
-    if np.any(np.diff(frequencies) >= 0):
-        raise measure.MeasureError(f"ring frequency does not fall with VC2: {frequencies}")
+    if np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasureError(f"ring frequency does not rise with VC2: {frequencies}")
     order = np.argsort(frequencies)
     f, v = frequencies[order], levels[order]
     if target <= f[0]:
@@ -146,10 +152,12 @@ def level_for(levels, frequencies, target):
     return float(v[k] + (target - f[k]) * (v[k + 1] - v[k]) / (f[k + 1] - f[k]))
 
 
-def closed_loop_deck(env, vdd, level, name, extra=""):
-    # one edge in the ring: alternate levels, with the break between the last stage and the first
+def closed_loop_deck(env, vdd, vc1, level, name, extra=""):
+    """The whole sensor without its counter, started near lock: VC1 at vc1, the integrator's output,
+    the notch and VC2 at level, the ring with one edge."""
     ring_ic = " ".join(f"v(xdut.xring.n{k})={vdd if k % 2 else 0}" for k in range(STAGES))
-    nodes = " ".join(f"v(xdut.{node})={level:.5f}" for node in ("vc1", "vc2", "xint.na", "xint.nb"))
+    nodes = " ".join(f"v(xdut.{node})={level:.5f}"
+                     for node in ("vc2", "xint.vo", "xint.xcore.na", "xint.xcore.nb"))
     return "\n".join([
         name, f".include {env['header']}", f".include {env['netlist']}",
         spicerun.top_cell(),
@@ -157,7 +165,11 @@ def closed_loop_deck(env, vdd, level, name, extra=""):
         f"vsup vdd 0 {vdd}",
         "xdut vdd 0 vdd clk9 kitwienfll",
         "cclk9 clk9 0 5f",
-        f".ic {nodes} {ring_ic}",
+        f".ic v(xdut.vc1)={vc1:.5f} {nodes} {ring_ic}",
+        # the bridge's middle nodes reach dc only through rsil into the buffer's inputs
+        f".nodeset v(xdut.outp)={openloop.BRIDGE_LEVEL} v(xdut.outn)={openloop.BRIDGE_LEVEL}",
+        # newton iterates diverge at divider edges at a looser truncation tolerance
+        ".option trtol=1",
         ".control", "set num_threads=1",
         f"tran 2n {CLOSED_S:.3e} 0 20n",
         f"write {name}.raw v(xdut.tap0) v(xdut.vc1) v(xdut.vc2)",
@@ -165,18 +177,18 @@ def closed_loop_deck(env, vdd, level, name, extra=""):
 
 
 def closed_loop_frequency(folder, name, vdd):
-    """Mean ring frequency over the last drift window, and its drift from the window before."""
+    """Final value of the ring's frequency, taken over whole drive periods (four ring periods, so that
+    the legs and chopper repeat in each) by a fit of the settling exponential after CLOSED_SKIP_S.
+    Returns (final, tau, rms residual, drift), the last two relative."""
     waves = rawfile.vectors(folder / f"{name}.raw")
-    time, tap = waves["time"], waves["v(xdut.tap0)"]
-    stop = time[-1]
-    last = measure.mean_frequency(time, tap, vdd / 2, stop - DRIFT_WINDOW_S, stop)
-    before = measure.mean_frequency(time, tap, vdd / 2, stop - 2 * DRIFT_WINDOW_S, stop - DRIFT_WINDOW_S)
-    return last, last / before - 1
+    edges = measure.crossings(waves["time"], waves["v(xdut.tap0)"], vdd / 2)
+    middle, frequency = measure.block_frequency(edges[edges >= CLOSED_SKIP_S], DRIVE_CYCLES)
+    return measure.settled_value(middle, frequency, TIME_CONSTANTS)
 
 
 def supply_ends(env, search):
     """The bridge's temperature slope at the corner, and search(env, folder, vdd, label) at each supply
-    end, whose result gives f0, bias and level. The ends run one after the other, because signoff
+    end, whose result gives f0 and bias. The ends run one after the other, because signoff
     counts a command bench as one core."""
     folder, temp = env["folder"], env["temp"]
     ends = {"low": float(os.environ["SIGNOFF_VLOW"]), "high": float(os.environ["SIGNOFF_VHIGH"])}
@@ -186,5 +198,4 @@ def supply_ends(env, search):
     for label, result in found.items():
         print(f"f0_{label}_khz = {result['f0'] * 1e-3:.4f}")
         print(f"ib_{label}_ua = {result['bias'] * 1e6:.4f}")
-        print(f"vc1_{label} = {result['level']:.4f}")
     return ends, slope, found

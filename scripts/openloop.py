@@ -14,6 +14,7 @@ SETTLE_PERIODS = 4
 AVERAGE_PERIODS = 1
 RING_BIAS_PORT = 5
 BRIDGE_LEVEL = 0.2
+RELEASE_S = 0.5e-6
 
 
 def subckt(text, name):
@@ -86,33 +87,45 @@ def tap_buffers(text, ring, vdd, taps):
     return "\n".join(out)
 
 
-def bias_lines(netlist, cb_bias="ib"):
-    """The bias cell enabled, its ring output loaded as the ring loads it, its buffer output into cb_bias."""
+def bias_lines(netlist, cb_bias="ib", integrator=False):
+    """The bias cell enabled, its ring output loaded as the ring loads it, its buffer output into
+    cb_bias, and its integrator output into ibint, loaded by a diode when the deck has no integrator."""
     text = Path(netlist).read_text()
     if not re.search(r"(?im)^\.subckt\s+bias\s", text):
         raise measure.MeasureError(f"{netlist}: no bias cell; the bench must list it among its cells")
     return "\n".join([
         "xbias vdd 0 vdd ready ibcb ibring rep ibint bias",
-        "xlint ibint ibint 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        *([] if integrator else
+          ["xlint ibint ibint 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"]),
         ring_bias_load(text),
         f"vib ibcb {cb_bias} 0",
     ])
 
 
-def detector_deck(env, vdd, ring, vc1, name):
+def detector_deck(env, vdd, ring, name):
+    """Bridge, buffer and integrator open loop: taps from the ring's own buffers at the frequency ring,
+    the real divider and drivers, the bias cell, and VC1 held at rep by the integrator's amplifier once
+    the bench releases its preset."""
     period = 4.0 / ring
-    stop = (SETTLE_PERIODS + AVERAGE_PERIODS + 1) * period
+    stop = RELEASE_S + (SETTLE_PERIODS + AVERAGE_PERIODS + 1) * period
+    text = Path(env["netlist"]).read_text()
     return "\n".join([
         name, f".include {env['header']}", f".include {env['netlist']}",
         f"vsup vdd 0 {vdd}",
-        tap_buffers(Path(env["netlist"]).read_text(), ring, vdd, (0, 1, 8)),
+        tap_buffers(text, ring, vdd, (0, 1, 8)),
         "xdiv vdd 0 tap0 tap1 tap8 q0 q1 chop legm leg0 legp divider",
         "xdrv vdd 0 chop legm leg0 legp dp0 dp1 dp2 dn0 dn1 dn2 ch chb chq chqb drivers",
         "xbr dp0 dp1 dp2 dn0 dn1 dn2 bp bn 0 bridge",
-        bias_lines(env["netlist"]),
+        bias_lines(env["netlist"], integrator=True),
         "xcb vdd 0 bp bn ch chb chq chqb ib out rep cb",
         "vout out vc1 0",
-        f"vvc1 vc1 0 {vc1:.6f}",
+        # the ring is not in the deck; its follower's copy of rep stands in for vmid through 20 kohm
+        "evmid vmidx 0 rep 0 1",
+        "rvmid vmidx vmid 20k",
+        # the preset holds the amplifier as a follower of rep until the release
+        f"vrel relx 0 pwl(0 0 {RELEASE_S:.4e} 0 {RELEASE_S + 1e-9:.4e} {vdd})",
+        "rrel relx release 1k",
+        "xint vdd 0 vdd release ibint rep vmid vc1 vc2 q0 q1 integrator",
         # plain newton from zero can meet a singular pivot at the bridge's series node, which hangs on
         # the buffer input through 270 kohm of rsil; starting the bridge outputs near the input level avoids it
         f".nodeset v(bp)={BRIDGE_LEVEL} v(bn)={BRIDGE_LEVEL}",
@@ -120,7 +133,7 @@ def detector_deck(env, vdd, ring, vc1, name):
         ".option trtol=1",
         ".control", "set num_threads=1",
         f"tran 1n {stop:.6e} 0 20n",
-        f"write {name}.raw i(vout) i(vib) v(ch)",
+        f"write {name}.raw i(vout) i(vib) v(ch) v(vc1) v(rep)",
         ".endc", ".end"]) + "\n"
 
 
@@ -141,19 +154,23 @@ def period_means(time, current, edges):
     return np.array(means)
 
 
-def detector(env, folder, vdd, ring, vc1, name):
-    """DC current into VC1 over whole drive periods after settling, and the bias cell's buffer current."""
+def detector(env, folder, vdd, ring, name):
+    """DC current into VC1 over whole drive periods after settling, the bias cell's buffer current, and
+    VC1 against rep over those periods: its mean and its largest excursion."""
     period = 4.0 / ring
-    spicerun.run(folder, name, detector_deck(env, vdd, ring, vc1, name))
+    spicerun.run(folder, name, detector_deck(env, vdd, ring, name))
     waves = rawfile.vectors(folder / f"{name}.raw")
     time = waves["time"]
     edges = measure.crossings(time, waves["v(ch)"], vdd / 2)
-    edges = edges[edges > SETTLE_PERIODS * period][: AVERAGE_PERIODS + 1]
+    edges = edges[edges > RELEASE_S + SETTLE_PERIODS * period][: AVERAGE_PERIODS + 1]
     if edges.size < AVERAGE_PERIODS + 1:
         raise measure.MeasureError(f"{name}: too few chopper periods to average")
     current = float(np.mean(period_means(time, waves["i(vout)"], edges)))
-    bias = float(np.mean(waves["i(vib)"][time >= edges[0]]))
-    return current, bias
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    bias = float(np.mean(waves["i(vib)"][inside]))
+    error = waves["v(vc1)"][inside] - waves["v(rep)"][inside]
+    return {"current": current, "bias": bias, "vc1_rep": float(np.mean(error)),
+            "vc1_peak": float(np.max(np.abs(error)))}
 
 
 def secant(function, x0, x1, tolerance, runs, y0=None, y1=None, bounds=None, y_tolerance=0.0):

@@ -1,10 +1,11 @@
 """Locked frequency at both supply ends, in degrees of the bridge's temperature slope at the corner.
 
-Each end is found open loop: the ring frequency at which the detector's DC output is zero, with VC1
-at the level the ring alone needs for that frequency. With SUPPLY_LOOP=1 the whole sensor also runs
-closed loop from each end's lock level, which costs hours."""
+Each end first finds the open-loop detector's zero. With SUPPLY_LOOP=1 (make supply-loop) each end
+then runs the whole sensor closed loop, started from that zero: VC2 at the level that gives the ring
+that frequency, VC1 at the level that the amplifier held it at. The locked frequency is the final
+value of the settling, printed beside the open-loop zero. Without it only the open-loop figures are
+printed, and the supply row has no figure, because an open-loop zero is no locked frequency."""
 
-import concurrent.futures
 import os
 import resource
 import sys
@@ -12,79 +13,75 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bridgeac  # noqa: E402
+import detector_bench  # noqa: E402
 import measure  # noqa: E402
 import nearlock  # noqa: E402
 import openloop  # noqa: E402
 import spicerun  # noqa: E402
 
-RATIO_START = (0.995, 1.005)
-RATIO_TOLERANCE = 20e-6
-RATIO_BOUNDS = (0.9, 1.1)
-DETECTOR_RUNS = 5
-CLOSED_MINUTES = 300
+OFFSET = detector_bench.OFFSET
+CLOSED_MINUTES = 120
 
 
-def lock_search(env, folder, vdd, label):
-    """Lock ratio against the end's own 4 f0, by a secant search of open-loop detector runs."""
+def open_loop_zero(env, folder, vdd, label):
+    """Ratio to the end's own 4 f0 at which the detector's current into VC1 crosses zero, from runs
+    1 % either side, and the VC1 level the amplifier holds."""
     f0 = bridgeac.centres(env, folder, vdd, (env["temp"],), name=f"centre_{label}")[0]
     target = 4 * f0
-    _, pair = nearlock.ring_level(env, folder, vdd, target, f"ring_{label}")
-    levels, frequencies = zip(*pair)
-    biases = []
-
-    def current(ratio):
-        ring = ratio * target
-        vc1 = nearlock.level_for(levels, frequencies, ring)
-        value, bias = openloop.detector(env, folder, vdd, ring, vc1, f"det_{label}_{len(biases)}")
-        biases.append(bias)
-        return value * 1e9
-
-    ratio, history = openloop.secant(current, *RATIO_START, RATIO_TOLERANCE, DETECTOR_RUNS,
-                                     bounds=RATIO_BOUNDS)
-    level = nearlock.level_for(levels, frequencies, ratio * target)
-    return {"f0": f0, "ratio": ratio, "level": level, "runs": history, "bias": biases[-1]}
+    fast = openloop.detector(env, folder, vdd, target * (1 + OFFSET), f"det_{label}_fast")
+    slow = openloop.detector(env, folder, vdd, target * (1 - OFFSET), f"det_{label}_slow")
+    ratio = detector_bench.zero_ratio(fast["current"], slow["current"])
+    vc1 = nearlock.replica_level(env, folder, vdd) + 0.5 * (fast["vc1_rep"] + slow["vc1_rep"])
+    return {"f0": f0, "ratio": ratio, "vc1": vc1, "bias": fast["bias"]}
 
 
-def closed_loop(env, folder, vdd, level, label):
+def locked_end(env, folder, vdd, label):
+    """Open-loop zero, the ring's VC2 for it, and the closed loop's settled frequency from there."""
+    found = open_loop_zero(env, folder, vdd, label)
+    if os.environ.get("SUPPLY_LOOP") != "1":
+        return found
+    target = found["ratio"] * 4 * found["f0"]
+    level, _ = nearlock.ring_level(env, folder, vdd, target, f"ring_{label}")
     name = f"closed_{label}"
-    spicerun.run(folder, name, nearlock.closed_loop_deck(env, vdd, level, name), minutes=CLOSED_MINUTES)
-    return nearlock.closed_loop_frequency(folder, name, vdd)
+    spicerun.run(folder, name, nearlock.closed_loop_deck(env, vdd, found["vc1"], level, name),
+                 minutes=CLOSED_MINUTES)
+    final, tau, rms, drift = nearlock.closed_loop_frequency(folder, name, vdd)
+    return dict(found, level=level, final=final, tau=tau, rms=rms, drift=drift)
 
 
 def main():
     env = spicerun.environment()
-    folder = env["folder"]
-    ends, slope, found = nearlock.supply_ends(env, lock_search)
+    _, slope, found = nearlock.supply_ends(env, locked_end)
+    opened = {label: result["ratio"] * 4 * result["f0"] for label, result in found.items()}
+    open_change = opened["high"] / opened["low"] - 1
     for label, result in found.items():
-        print(f"runs_{label} = {len(result['runs'])}")
-        for index, (ratio, nanoamps) in enumerate(result["runs"]):
-            print(f"note: {label} run {index}: ratio {ratio:.6f}, {nanoamps:+.3f} nA into VC1")
-        print(f"ratio_{label} = {result['ratio']:.6f}")
-    locked = {label: result["ratio"] * 4 * result["f0"] for label, result in found.items()}
-    change = locked["high"] / locked["low"] - 1
+        print(f"openloop_ratio_{label} = {result['ratio']:.6f}")
     print(f"slope_ppm_per_k = {slope * 1e6:.1f}")
-    print(f"delta_ppm = {change * 1e6:.1f}")
-    print(f"delta_c = {change / slope:.4f}")
-
-    # outside CI, under make supply-loop: both ends side by side
-    if os.environ.get("SUPPLY_LOOP") == "1":
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = {label: pool.submit(closed_loop, env, folder, ends[label], found[label]["level"], label)
-                    for label in ends}
-            loops = {label: job.result() for label, job in jobs.items()}
-        for label, (frequency, drift) in loops.items():
-            print(f"loop_ratio_{label} = {frequency / (4 * found[label]['f0']):.6f}")
-            print(f"loop_drift_{label}_ppm = {drift * 1e6:.1f}")
-        unsettled = [label for label, (_, drift) in loops.items() if abs(drift) > nearlock.DRIFT_LIMIT]
-        if unsettled:
-            raise measure.MeasureError(f"closed loop still drifting over the last "
-                                       f"{nearlock.DRIFT_WINDOW_S * 1e6:.0f} us at {unsettled}")
-        loop_change = loops["high"][0] / loops["low"][0] - 1
-        print(f"loop_delta_ppm = {loop_change * 1e6:.1f}")
-        print(f"loop_delta_c = {loop_change / slope:.4f}")
-
+    print(f"openloop_delta_ppm = {open_change * 1e6:.1f}")
+    print(f"openloop_delta_c = {open_change / slope:.4f}")
+    if os.environ.get("SUPPLY_LOOP") != "1":
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+        print("note: the closed loop runs only under make supply-loop, so no locked frequency is printed")
+        return
+    for label, result in found.items():
+        print(f"ratio_{label} = {result['final'] / (4 * result['f0']):.6f}")
+        print(f"vc2_{label} = {result['level']:.4f}")
+        print(f"tau_{label}_us = {result['tau'] * 1e6:.2f}")
+        print(f"residual_{label}_ppm = {result['rms'] * 1e6:.1f}")
+        print(f"drift_{label}_ppm = {result['drift'] * 1e6:.1f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    unsettled = [label for label, result in found.items()
+                 if result["rms"] > nearlock.SETTLE_LIMIT or abs(result["drift"]) > nearlock.SETTLE_LIMIT]
+    if unsettled:
+        raise measure.MeasureError(f"the closed loop has not settled to {nearlock.SETTLE_LIMIT * 1e6:.0f} ppm "
+                                   f"at the {' and '.join(unsettled)} supply end")
+
+    locked = {label: result["final"] for label, result in found.items()}
+    change = locked["high"] / locked["low"] - 1
+    print(f"delta_ppm = {change * 1e6:.1f}")
+    print(f"delta_c = {change / slope:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,11 @@
 .subckt kitwienfll vdd vss en clk9
 xbias vdd vss en ready ibcb ibring rep ibint bias
-* integrator bias, unused until the amplifier lands
-xlint ibint ibint vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xring vdd vss en ready vc2 ibring rep vmid tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 ring
 xdiv vdd vss tap0 tap1 tap8 q0 q1 chop legm leg0 legp divider
 xdrv vdd vss chop legm leg0 legp dp0 dp1 dp2 dn0 dn1 dn2 ch chb chq chqb drivers
 xbridge dp0 dp1 dp2 dn0 dn1 dn2 outp outn vss bridge
 xcb vdd vss outp outn ch chb chq chqb ibcb vc1 rep cb
-xint vdd vss en ready vmid vc1 vc2 q0 q1 integrator
+xint vdd vss en ready ibint rep vmid vc1 vc2 q0 q1 integrator
 xcomb vdd vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 clk9 combiner
 .ends kitwienfll
 

@@ -37,8 +37,10 @@ xmts tx ib tm vss sg13_lv_nmos w=1.26u l=0.75u ng=2 as=0.428p ad=0.428p ps=3.8u 
 * wide cascode at low density, so that tx sits near 0.1 v and the tail does not follow vmid with the supply
 xmtc tail ib tx vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * no degeneration: at ff_hot the gain needs the whole weak-inversion slope of the pair
-xma na vc2 tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmb vbp vmid tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* vc2 on the side that draws from vbp, so that the ring speeds up as vc2 rises above vmid, because the
+* integrator inverts
+xma na vmid tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmb vbp vc2 tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * a's current returns to vbp through a 1:1 copy, so that the bias line carries the base plus b less a
 xmsd na na vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmsm vbp na vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -150,14 +150,6 @@ def test_window_of_a_broken_length_fails():
         measure.window_periods(edges, 130e-6, 196e-6)
 
 
-def test_worst_in_both_orders():
-    assert measure.worst([0.1, -0.3, 0.2]) == -0.3
-    assert measure.worst([0.2, -0.3, 0.1]) == -0.3
-    assert measure.worst([-0.3, 0.2, 0.1][::-1]) == -0.3
-
-
-# lock post inputs
-
 def test_counts_log(tmp_path):
     log = tmp_path / "counts.txt"
     log.write_text("68000.500 542 0\n132000.500 577 0\n")

@@ -137,7 +137,7 @@ def test_bias_lines_need_the_bias_cell(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(RING)
     lines = openloop.bias_lines(netlist).split("\n")
-    assert lines[0] == "xbias vdd 0 vdd ready ibcb ibring rep bias"
+    assert lines[0] == "xbias vdd 0 vdd ready ibcb ibring rep ibint bias"
     assert lines[-1] == "vib ibcb ib 0"
     netlist.write_text(RING.replace(".subckt bias", ".subckt bios"))
     with pytest.raises(measure.MeasureError, match="no bias cell"):
@@ -161,11 +161,13 @@ def test_detector_deck_keeps_trtol_and_takes_the_bias_cell(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(RING)
     env = {"header": tmp_path / "header.spice", "netlist": netlist}
-    deck = openloop.detector_deck(env, 1.08, 1.0e6, 0.55, "det").split("\n")
+    deck = openloop.detector_deck(env, 1.08, 1.0e6, "det").split("\n")
     assert ".option trtol=1" in deck
-    assert "xbias vdd 0 vdd ready ibcb ibring rep bias" in deck
+    assert "xbias vdd 0 vdd ready ibcb ibring rep ibint bias" in deck
+    assert not any(line.startswith("xlint") for line in deck)
     assert "xcb vdd 0 bp bn ch chb chq chqb ib out rep cb" in deck
-    assert "vvc1 vc1 0 0.550000" in deck
+    assert "xint vdd 0 vdd release ibint rep vmid vc1 vc2 q0 q1 integrator" in deck
+    assert not any(line.startswith("vvc1") for line in deck)
     assert not any(line.startswith("iib") for line in deck)
     assert "xop0_copy tap0 buf0 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1" in deck
     assert not any(line.startswith("vtap") for line in deck)
@@ -210,9 +212,45 @@ def test_crossover_of_the_one_integrator_loop():
     assert detector_bench.crossover(1.3e-6, 6.0, 80e-12) == pytest.approx(15518, rel=1e-3)
 
 
-def test_integrator_capacitance_needs_caps_on_vc1(tmp_path):
+def test_integrator_capacitance_needs_caps_from_vc1_to_vo(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt integrator vdd vss vc1 vc2\nxch vc2 vdd cap_cmim w=25.8u l=25.8u\n.ends integrator\n")
+    netlist.write_text(".subckt integrator_core vdd vss vc1 vo vc2\nxcp vc1 vss cap_cmim w=58u l=58u\n"
+                       "xch vc2 vmid cap_cmim w=5u l=5u\n.ends integrator_core\n")
     env = {"netlist": netlist, "header": tmp_path / "header.spice", "folder": tmp_path}
-    with pytest.raises(measure.MeasureError, match="no cap_cmim on vc1"):
+    with pytest.raises(measure.MeasureError, match="no cap_cmim from vc1 to vo"):
         detector_bench.integrator_capacitance(env)
+
+
+# detector run on a synthetic record
+
+def test_detector_known_answer(monkeypatch, tmp_path):
+    ring = 1.0e6
+    period = 4 / ring
+    time = np.arange(0, openloop.RELEASE_S + (openloop.SETTLE_PERIODS + openloop.AVERAGE_PERIODS + 1) * period, 1e-9)
+    phase = np.mod(time / period, 1.0)
+    chopper = np.where(phase < 0.5, 1.2, 0.0)
+    # a chopped current of 1 uA about a dc level of 12 nA, larger before the release settles
+    current = 12e-9 + 1e-6 * np.sin(2 * np.pi * time / period) + np.where(time < 3 * period, 50e-9, 0.0)
+    vc1 = 0.7 + 0.3e-3 + 4e-3 * np.sin(4 * np.pi * time / period)
+    waves = {"time": time, "i(vout)": current, "i(vib)": np.full_like(time, 0.5e-6), "v(ch)": chopper,
+             "v(vc1)": vc1, "v(rep)": np.full_like(time, 0.7)}
+    monkeypatch.setattr(openloop.spicerun, "run", lambda folder, name, body, minutes=30: "")
+    monkeypatch.setattr(openloop, "detector_deck", lambda env, vdd, ring, name: "")
+    monkeypatch.setattr(openloop.rawfile, "vectors", lambda path: waves)
+    result = openloop.detector({}, tmp_path, 1.2, ring, "det")
+    assert result["current"] == pytest.approx(12e-9, abs=0.05e-9)
+    assert result["bias"] == pytest.approx(0.5e-6)
+    assert result["vc1_rep"] == pytest.approx(0.3e-3, abs=0.02e-3)
+    assert result["vc1_peak"] == pytest.approx(4.3e-3, abs=0.02e-3)
+
+
+def test_detector_of_a_truncated_record_fails(monkeypatch, tmp_path):
+    time = np.arange(0, 3e-6, 1e-9)
+    waves = {"time": time, "i(vout)": np.zeros_like(time), "i(vib)": np.zeros_like(time),
+             "v(ch)": np.where(np.mod(time / 4e-6, 1) < 0.5, 1.2, 0.0), "v(vc1)": np.zeros_like(time),
+             "v(rep)": np.zeros_like(time)}
+    monkeypatch.setattr(openloop.spicerun, "run", lambda folder, name, body, minutes=30: "")
+    monkeypatch.setattr(openloop, "detector_deck", lambda env, vdd, ring, name: "")
+    monkeypatch.setattr(openloop.rawfile, "vectors", lambda path: waves)
+    with pytest.raises(measure.MeasureError, match="too few chopper periods"):
+        openloop.detector({}, tmp_path, 1.2, 1.0e6, "det")

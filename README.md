@@ -100,8 +100,14 @@ benches/long.toml, which lengthens every run limit four times. In CI the same be
 (1 MHz, TCONV 5) and 133 us at ff_hot (0.5 MHz, TCONV 5), each window holding at least 230 clk9
 counts.
 
-`make supply-loop` runs the supply bench with the closed loop started near lock at both supply ends,
-against the open-loop search that CI runs. `make noise TEMP=27` prints the resolution estimate,
+The supply bench runs the whole sensor closed loop at 1.08 and at 1.32 V, each end started from the
+open-loop detector's zero (VC2 at the level that gives the ring that frequency), and takes the
+locked frequency as the final value of a fit of the settling exponential over whole drive periods,
+accepted when the fit's residual and the change of its final value over the last time constant are
+both below 20 ppm. It prints the open-loop zero beside it. `make crossed` runs each block's
+shortest bench at the crossed corners of benches/crossed.toml (ss devices with wcs passives at 125 C,
+ff devices with bcs passives at -40 C, each at both supply ends) and writes the table below.
+`make noise TEMP=27` prints the resolution estimate,
 which is an estimate from .noise with the choppers static. `make counter` synthesises the counter
 with Yosys; routing it through the stock OpenROAD flow is not built yet. `make check` builds
 everything, runs the tests and then `signoff run` on each configuration in signoff/.
@@ -109,6 +115,12 @@ everything, runs the tests and then `signoff run` on each configuration in signo
 `signoff` is the project's sign-off command, installed on the machine. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 signoff/pending with its reason.
+
+## Crossed corners
+
+<!-- crossed:begin -->
+`make crossed` has not run on this circuit yet.
+<!-- crossed:end -->
 
 ## Tools
 
