@@ -24,34 +24,39 @@ trim the specification asks for ±0.5 C from -40 to 125 C.
 
 ## Results
 
-The whole sensor locks from enable at every corner, with the counter under d_cosim:
+The whole sensor locks from enable at every corner, with the counter under d_cosim. Since commit
+d05a19d the integrator is active: a class-AB amplifier holds VC1 at rep, the replica of the buffer's
+mirror diode, with the 80 pF from VC1 to its output, and the notch samples that output.
 
-| Corner | Lock, us after EN | Ring over 4 f0 | Code ratio | Legs after CH1, degrees | VC1, V | CPU-s a simulated us |
-|---|---|---|---|---|---|---|
-| tt | 33.4 | 0.9987 | 0.9990 | 50.1, 90.0, 130.0 | 0.697 | 47.3 |
-| ss_cold | 33.6 | 0.9981 | 0.9986 | 50.1, 90.0, 130.0 | 0.576 | 70.9 |
-| ff_hot | 63.0 | 0.9942 | 0.9955 | 50.1, 90.1, 129.9 | 0.813 | 31.9 |
+| Corner | Lock, us after EN | Ring over 4 f0 | Code ratio | Legs after CH1, degrees | VC1, V | Supply, uW | CPU-s a simulated us |
+|---|---|---|---|---|---|---|---|
+| tt | 48.06 | 0.99581 | 0.99552 | 50.2, 90.1, 129.8 | 0.703 | 28.33 | 39.5 |
+| ss_cold | 37.31 | 0.99562 | 0.99754 | 50.2, 90.1, 129.9 | 0.541 | 21.80 | 61.5 |
+| ff_hot | 55.58 | 0.99569 | 0.99574 | 50.2, 90.0, 129.6 | 0.848 | 48.91 | 25.6 |
 
-These come from the lock bench in .ci/run on a fresh clone of commit f051c08 on 2026-12-21, with the
-ring's new V-to-I pair (runs of 68, 100 and 133 us; the code ratio is the last full window's count
-against 36 f0 times the window). `signoff sim` runs of the same bench during the change gave the
-same figures with two to six other runs on the machine. The loop locks VC1 near the buffer's mirror diode node: the buffer
-carries a replica of that node, and the ring's mid-window level follows it. ff_hot's ring sits 0.6 %
-below 4 f0, close enough to the edge of the 1 % band that a dip to 0.986 at 54 us sets its lock time.
-The 300 us run of `make lock` has not finished with this circuit.
+These come from `signoff sim signoff/kitwienfll.toml lock --corner CORNER --samples 0` on the
+circuit of commit d05a19d on 2026-12-21, each with five to seven other runs on the machine (runs of
+100, 68 and 133 us; the code ratio is the last full window's count against 36 f0 times the window).
+The bridge's own start kicks the ring 17 to 24 % fast after the preset releases, so lock now comes
+37 to 56 us after EN instead of the plan's 30 (pending: start_kick). The 300 us run of `make lock`
+has not run on this circuit.
 
-The supply row is not met yet. With the ring's new V-to-I pair the open-loop search moves the lock
--0.275 C at tt and 1.36 C at ff_hot between 1.08 and 1.32 V (CI run at commit f051c08). At ss_cold
-the same run stopped on a NaN iterate at a divider edge of the open-loop detector deck, which is
-listed in signoff/pending. The eight mismatch samples at tt move -0.56 to +0.14 C. The detector bench's gain into VC1 is
-positive at every corner and supply end, 0.72 uA a unit ratio (ff_hot, 1.08 V) to 1.91 uA (ss_cold,
-1.32 V), and it prints the loop's crossover from that gain, the ring's gain about its lock level and
-the integrator's capacitance at the corner: 14.3 and 14.5 kHz at tt, 15.3 and 21.2 kHz at ss_cold and
-13.2 and 13.8 kHz at ff_hot at 1.08 and 1.32 V (`signoff sim` of the detector bench at each corner
-on the circuit of commit f051c08, 2026-12-21), so ss_cold at 1.32 V is still above the 13 to 20 kHz band. In the mismatch
-samples of the CI run it falls as low as 4.7 kHz, where the pair runs out of steering range.
+The supply row is not met yet. The supply bench in CI finds the open-loop detector's zero at each
+supply end and prints it (openloop_delta_c), and prints no locked frequency, because the closed loop
+from that zero does not settle within a CI run (pending: supply). The detector bench at tt moves the
+zero -0.40 C between 1.08 and 1.32 V, of which the buffer-loaded bridge centre is +768 ppm of the
++1220 ppm, with VC1 held by the real amplifier 4.1 to 4.2 mV below rep and a crossover of 14.6 and
+17.3 kHz at 1.08 and 1.32 V (`signoff sim` of the detector bench at tt on the circuit of commit
+d05a19d). The bias cell's outputs now hold within 0.42 to 0.71 % over the rail at the three corners
+and the crossed ones, against 7 to 12 % before (bias_dc, helper runs on the cell of commit 483cc72).
 
-Each CI bench's CPU, single-threaded, with eight runs sharing the machine in the same CI run:
+boost_pm and resolution hold on the new bias: 88.0 to 88.4 degrees and 2.93 to 3.31 mK
+(`signoff sim signoff/kitwienfll.toml boost noise --corner tt,ss_cold,ff_hot --samples 0` on the
+circuit of commit d05a19d). The integrator amplifier's loop has 73.6 degrees of margin at tt
+(integrator bench), held by a goal of 55 degrees.
+
+Each CI bench's CPU, single-threaded, with eight runs sharing the machine, from the CI run at commit
+f051c08 (the CI run of this circuit replaces it below once it has run):
 
 | Bench | CPU-minutes a run | Runs in CI |
 |---|---|---|
