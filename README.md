@@ -124,7 +124,30 @@ signoff/pending with its reason.
 ## Crossed corners
 
 <!-- crossed:begin -->
-`make crossed` has not run on this circuit yet.
+| Bench | Corner | Figures |
+|---|---|---|
+| boost | ss_hot_low | ugf_p=2.5917e+06, ph_p=-89.828, a0_db_p=19.222, ugf_n=2.651e+06, ph_n=-88.941, a0_db_n=18.181, ib_ua=0.7425, a0_p=9.1427, pm_p=90.172, a0_n=8.1109, pm_n=91.059, pm_deg=90.172 |
+| boost | ss_hot_high | ugf_p=2.8176e+06, ph_p=-90.745, a0_db_p=20.498, ugf_n=2.8771e+06, ph_n=-89.869, a0_db_n=19.671, ib_ua=0.74768, a0_p=10.59, pm_p=89.255, a0_n=9.6286, pm_n=90.131, pm_deg=89.255 |
+| boost | ff_cold_low | ugf_p=3.6337e+06, ph_p=-92.158, a0_db_p=21.368, ugf_n=3.7385e+06, ph_n=-91.21, a0_db_n=20.907, ib_ua=0.46408, a0_p=11.706, pm_p=87.842, a0_n=11.1, pm_n=88.79, pm_deg=87.842 |
+| boost | ff_cold_high | ugf_p=3.9435e+06, ph_p=-92.689, a0_db_p=22.017, ugf_n=4.0456e+06, ph_n=-91.756, a0_db_n=21.673, ib_ua=0.46645, a0_p=12.613, pm_p=87.311, a0_n=12.124, pm_n=88.244, pm_deg=87.311 |
+| bias_dc | ss_hot_low | standby_ua=3.9339, vmid_v=0.57464, preset_kohm=5044.1, icb=7.425e-07, iring=7.4596e-07, iint=2.9439e-07, ibcb_ua=0.7425, ibring_ua=0.74596, ibint_ua=0.29439, icb_low=7.425e-07, icb_high=7.4768e-07, iring_low=7.4596e-07, iring_high=7.5116e-07, iint_low=2.9439e-07, iint_high=2.9647e-07, core_low=0.059278, core_high=0.059663, ibcb_low_ua=0.7425, ibcb_high_ua=0.74768, ibcb_supply_pct=0.69791, ibring_low_ua=0.74596, ibring_high_ua=0.75116, ibring_supply_pct=0.69729, ibint_low_ua=0.29439, ibint_high_ua=0.29647, ibint_supply_pct=0.70402, core_supply_pct=0.64965, ready_low=8.9719e-07, ready_t=3.1676e-05, ready_us=1.5758 and 5 more |
+| bias_dc | ss_hot_high | standby_ua=5.1592, vmid_v=0.78733, preset_kohm=280.61, icb=7.4768e-07, iring=7.5116e-07, iint=2.9647e-07, ibcb_ua=0.74768, ibring_ua=0.75116, ibint_ua=0.29647, icb_low=7.425e-07, icb_high=7.4768e-07, iring_low=7.4596e-07, iring_high=7.5116e-07, iint_low=2.9439e-07, iint_high=2.9647e-07, core_low=0.059278, core_high=0.059663, ibcb_low_ua=0.7425, ibcb_high_ua=0.74768, ibcb_supply_pct=0.69791, ibring_low_ua=0.74596, ibring_high_ua=0.75116, ibring_supply_pct=0.69729, ibint_low_ua=0.29439, ibint_high_ua=0.29647, ibint_supply_pct=0.70402, core_supply_pct=0.64965, ready_low=7.8039e-07, ready_t=3.2098e-05, ready_us=1.9983 and 5 more |
+| bias_dc | ff_cold_low | standby_ua=3.0723, vmid_v=0.64593, preset_kohm=5883.7, icb=4.6408e-07, iring=4.8616e-07, iint=1.8064e-07, ibcb_ua=0.46408, ibring_ua=0.48616, ibint_ua=0.18064, icb_low=4.6408e-07, icb_high=4.6645e-07, iring_low=4.8616e-07, iring_high=4.8859e-07, iint_low=1.8064e-07, iint_high=1.8156e-07, core_low=0.032979, core_high=0.033131, ibcb_low_ua=0.46408, ibcb_high_ua=0.46645, ibcb_supply_pct=0.5095, ibring_low_ua=0.48616, ibring_high_ua=0.48859, ibring_supply_pct=0.49958, ibint_low_ua=0.18064, ibint_high_ua=0.18156, ibint_supply_pct=0.50592, core_supply_pct=0.462, ready_low=3.9357e-08, ready_t=3.1607e-05, ready_us=1.5071 and 5 more |
+| bias_dc | ff_cold_high | standby_ua=3.5949, vmid_v=0.86977, preset_kohm=6001.2, icb=4.6645e-07, iring=4.8859e-07, iint=1.8156e-07, ibcb_ua=0.46645, ibring_ua=0.48859, ibint_ua=0.18156, icb_low=4.6408e-07, icb_high=4.6645e-07, iring_low=4.8616e-07, iring_high=4.8859e-07, iint_low=1.8064e-07, iint_high=1.8156e-07, core_low=0.032979, core_high=0.033131, ibcb_low_ua=0.46408, ibcb_high_ua=0.46645, ibcb_supply_pct=0.5095, ibring_low_ua=0.48616, ibring_high_ua=0.48859, ibring_supply_pct=0.49958, ibint_low_ua=0.18064, ibint_high_ua=0.18156, ibint_supply_pct=0.50592, core_supply_pct=0.462, ready_low=5.1342e-08, ready_t=3.2024e-05, ready_us=1.9244 and 5 more |
+| cb_dc | ss_hot_low | vbridge_max=0.26935, vbridge_min=0.26635, vdio_min=0.4871, sat_sink_p=0.066713, sat_sink_n=0.066684, sat_casc_a=0.059053, sat_casc_b=0.052851, sat_mir_1=0.03417, sat_mir_2=0.03202, sat_pcas_x=-0.01545, sat_pcas_o=-0.028889, sat_boost_p=0.011815, sat_boost_n=0.011495, idd_ua=20.323, ib_ua=0.7425, vdio=0.52564, vrep=0.53146, ron_ch1=492.48, vc1_low=0.48146, vc1_high=0.58146 |
+| cb_dc | ss_hot_high | vbridge_max=0.27889, vbridge_min=0.2764, vdio_min=0.72647, sat_sink_p=0.07625, sat_sink_n=0.076228, sat_casc_a=0.29309, sat_casc_b=0.28587, sat_mir_1=0.070897, sat_mir_2=0.067597, sat_pcas_x=-0.035593, sat_pcas_o=-0.04859, sat_boost_p=0.05515, sat_boost_n=0.054862, idd_ua=20.793, ib_ua=0.74768, vdio=0.76444, vrep=0.76976, ron_ch1=270.41, vc1_low=0.71976, vc1_high=0.81976 |
+| cb_dc | ff_cold_low | vbridge_max=0.13126, vbridge_min=0.1291, vdio_min=0.59451, sat_sink_p=0.013353, sat_sink_n=0.013343, sat_casc_a=0.37169, sat_casc_b=0.36634, sat_mir_1=-0.027074, sat_mir_2=-0.028048, sat_pcas_x=0.13319, sat_pcas_o=0.11931, sat_boost_p=0.11332, sat_boost_n=0.11319, idd_ua=11.986, ib_ua=0.46408, vdio=0.63286, vrep=0.63977, ron_ch1=213.39, vc1_low=0.58977, vc1_high=0.68977 |
+| cb_dc | ff_cold_high | vbridge_max=0.1379, vbridge_min=0.13596, vdio_min=0.83557, sat_sink_p=0.020002, sat_sink_n=0.019993, sat_casc_a=0.60715, sat_casc_b=0.59965, sat_mir_1=-0.012566, sat_mir_2=-0.013605, sat_pcas_x=0.1222, sat_pcas_o=0.10893, sat_boost_p=0.146, sat_boost_n=0.14586, idd_ua=12.28, ib_ua=0.46645, vdio=0.87252, vrep=0.87856, ron_ch1=148.16, vc1_low=0.82856, vc1_high=0.92856 |
+| ring_range | ss_hot_low | t1=3.2031e-06..4.0232e-06, t2=5.5331e-06..7.9893e-06, t3=3.6158e-06, idd=-2.4026e-06, vm=0.53856, vp=0.53059, f_bal=1.022e+06, f_m50mv=7.564e+05, f_m25mv=8.793e+05, f_p25mv=1.1644e+06, f_p50mv=1.2875e+06, steer_m50_pct=-25.985, steer_p50_pct=25.985, gain_per_v=5.5795, sign=1, idd_ua=2.4026, vmid_rep_mv=7.9719, edges=0.99803, supply_pct=-16.661 |
+| ring_range | ss_hot_high | t1=3.432e-06..4.4115e-06, t2=6.2166e-06..9.161e-06, t3=3.9301e-06, idd=-2.9959e-06, vm=0.77069, vp=0.76736, f_bal=8.5169e+05, f_m50mv=6.3165e+05, f_m25mv=7.3279e+05, f_p25mv=9.7221e+05, f_p50mv=1.0774e+06, steer_m50_pct=-25.835, steer_p50_pct=26.496, gain_per_v=5.6222, sign=1, idd_ua=2.9959, vmid_rep_mv=3.3325, edges=0.9965, supply_pct=-16.661 |
+| ring_range | ff_cold_low | t1=3.0483e-06..4.3051e-06, t2=5.0807e-06..8.8473e-06, t3=3.5572e-06, idd=-2.8566e-06, vm=0.63934, vp=0.63847, f_bal=1.0563e+06, f_m50mv=6.6047e+05, f_m25mv=8.1628e+05, f_p25mv=1.3048e+06, f_p50mv=1.476e+06, steer_m50_pct=-37.474, steer_p50_pct=39.734, gain_per_v=9.2488, sign=1, idd_ua=2.8565, vmid_rep_mv=0.8732, edges=0.99251, supply_pct=-16.568 |
+| ring_range | ff_cold_high | t1=3.2601e-06..4.6956e-06, t2=5.7174e-06..1.0024e-05, t3=3.8553e-06, idd=-3.768e-06, vm=0.8727, vp=0.87491, f_bal=8.813e+05, f_m50mv=5.63e+05, f_m25mv=6.8745e+05, f_p25mv=1.0821e+06, f_p50mv=1.2208e+06, steer_m50_pct=-36.118, steer_p50_pct=38.528, gain_per_v=8.9557, sign=1, idd_ua=3.768, vmid_rep_mv=-2.2048, edges=0.99294, supply_pct=-16.568 |
+| integrator | ss_hot_low | idd_ua=1.2076, icb_ua=0.00022853, vc1_op=0.53235, rep_v=0.53059, vmid_v=0.5413, tail_v=0.34262, x_v=0.70572, d1_v=0.67508, ib_v=0.22454, y_ib_mv=-8.3166e-05, ugf_hz=7.599e+05, ph_ugf=-103.32, a_1k_db=55.738, a_fdrv_db=10.117, pm_deg=76.675, vc1_max=0.058344, vc1_min=-0.090367, vc1_avg=-0.010802, vc1_rest=0.0017248, vo_max=0.6863, vo_min=0.45456, vc1_exc_mv=79.565, vc1_rep_mv=1.7248, vc1_rep_sq_mv=-10.802, half_max=0.035474, half_min=-0.044649, half_avg=-0.0025011, vc1_exc_half_mv=42.148, leak_vc1_pa=30.804, leak_vc2_pa=-26.094 and 1 more |
+| integrator | ss_hot_high | idd_ua=1.402, icb_ua=0.00014802, vc1_op=0.76936, rep_v=0.76736, vmid_v=0.77386, tail_v=0.54957, x_v=0.9365, d1_v=0.90342, ib_v=0.22491, y_ib_mv=-7.0618e-06, ugf_hz=9.2865e+05, ph_ugf=-104.32, a_1k_db=56.189, a_fdrv_db=11.913, pm_deg=75.675, vc1_max=0.051648, vc1_min=-0.073459, vc1_avg=-0.0073188, vc1_rest=0.0019463, vo_max=0.91724, vo_min=0.70522, vc1_exc_mv=66.14, vc1_rep_mv=1.9463, vc1_rep_sq_mv=-7.3188, half_max=0.031073, half_min=-0.036919, half_avg=-0.0013249, vc1_exc_half_mv=35.594, leak_vc1_pa=30.886, leak_vc2_pa=-28.79 and 1 more |
+| integrator | ff_cold_low | idd_ua=0.7466, icb_ua=0.0001949, vc1_op=0.63903, rep_v=0.63847, vmid_v=0.64185, tail_v=0.40104, x_v=0.72163, d1_v=0.71124, ib_v=0.23665, y_ib_mv=-0.00012794, ugf_hz=1.0717e+06, ph_ugf=-107.29, a_1k_db=69.935, a_fdrv_db=13.562, pm_deg=72.705, vc1_max=0.055259, vc1_min=-0.11835, vc1_avg=-0.021229, vc1_rest=0.00039908, vo_max=0.81745, vo_min=0.54218, vc1_exc_mv=97.124, vc1_rep_mv=0.39908, vc1_rep_sq_mv=-21.229, half_max=0.030713, half_min=-0.044348, half_avg=-0.0047831, vc1_exc_half_mv=39.564, leak_vc1_pa=-0.057621, leak_vc2_pa=-4.7824 and 1 more |
+| integrator | ff_cold_high | idd_ua=0.87895, icb_ua=9.1933e-05, vc1_op=0.87563, rep_v=0.87491, vmid_v=0.87542, tail_v=0.61288, x_v=0.95611, d1_v=0.94374, ib_v=0.2368, y_ib_mv=0.00026944, ugf_hz=1.3571e+06, ph_ugf=-109.39, a_1k_db=65.836, a_fdrv_db=15.736, pm_deg=70.612, vc1_max=0.0475, vc1_min=-0.07952, vc1_avg=-0.011352, vc1_rest=0.00049214, vo_max=1.0466, vo_min=0.80854, vc1_exc_mv=68.168, vc1_rep_mv=0.49214, vc1_rep_sq_mv=-11.352, half_max=0.026498, half_min=-0.035019, half_avg=-0.0033144, vc1_exc_half_mv=31.704, leak_vc1_pa=-0.24714, leak_vc2_pa=-15.286 and 1 more |
+
+From `make crossed` at commit 59bd070 on 2026-12-21, one `signoff sim` run of each bench at each crossed corner, copied by scripts/crossed_table.py.
 <!-- crossed:end -->
 
 ## Tools
