@@ -123,6 +123,13 @@ signoff/pending with its reason.
 
 ## Crossed corners
 
+At the crossed corners the ring cannot reach four times the bridge centre: its balance frequency is
+1.022 and 0.852 MHz at ss_hot (1.08 and 1.32 V) against 0.614 MHz, and 1.056 and 0.881 MHz at ff_cold
+against about 1.58 MHz, with the pair steering only +-26 % and +-38 % (pending: ring_range_crossed).
+The buffer's PMOS cascodes sit 15 to 49 mV short of saturation at ss_hot and its mirror 13 to 28 mV
+at ff_cold (pending: cb_headroom). The bias cell holds its outputs within 0.70 % over the rail there,
+and the booster and integrator loops keep 87 and 70 degrees of margin or more.
+
 <!-- crossed:begin -->
 | Bench | Corner | Figures |
 |---|---|---|
