@@ -381,10 +381,14 @@ that has not been made yet is marked so.
    * - 52
      - ready rose 6.5 to 6.9 us after EN, and lock then came 31 to 35 us after EN.
      - CI windows
-     - ready about 2 us after the rail trip (1.7 to 2.0 us at the three corners).
-     - ``benches/bias_dc.sp`` (ready_us); the lock bench at every corner.
+     - ready about 2 us after the rail trip (1.7 to 2.0 us at the three corners). Lock still comes
+       37 to 56 us after EN, because the bridge's own start kicks the ring 17 to 24 % fast after the
+       release (pending: start_kick).
+     - ``benches/bias_dc.sp`` (ready_us); the lock bench at every corner (lock_us).
    * - 53
      - The CI budget reached about 850 CPU-minutes, 106 minutes on 8 cores.
      - CI time
-     - Per-bench budgets, the combiner cut and a closed-loop supply bench of two short ends.
+     - The combiner cut, and the closed loop of the supply bench only under ``make supply-loop``
+       until it settles within a CI run; the lock runs still cost 26 to 62 CPU-seconds a simulated
+       microsecond (pending: cpu).
      - each bench's CPU and CI's wall time in the README.

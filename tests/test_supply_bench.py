@@ -24,11 +24,15 @@ def centres(env, folder, vdd, temps, name="centre"):
     return [250e3 * np.exp(-SLOPE * (kelvin - temps[0])) for kelvin in temps]
 
 
-@pytest.fixture
-def bench(monkeypatch, tmp_path):
+def signoff_environment(monkeypatch, tmp_path):
     for name, value in (("HEADER", "h.spice"), ("NETLIST", "c.spice"), ("DIR", str(tmp_path)),
                         ("VDD", "1.2"), ("TEMP", "27"), ("VLOW", "1.08"), ("VHIGH", "1.32")):
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path)
     monkeypatch.setenv("SUPPLY_LOOP", "1")
     monkeypatch.setattr(nearlock.bridgeac, "centres", centres)
     settling = {}
@@ -95,9 +99,7 @@ def test_closed_loop_deck_starts_near_lock(tmp_path):
 # the detector's own figures from its two runs a supply end
 
 def test_detector_supply_change_and_crossover(monkeypatch, tmp_path, capsys):
-    for name, value in (("HEADER", "h.spice"), ("NETLIST", "c.spice"), ("DIR", str(tmp_path)),
-                        ("VDD", "1.2"), ("TEMP", "27"), ("VLOW", "1.08"), ("VHIGH", "1.32")):
-        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    signoff_environment(monkeypatch, tmp_path)
     monkeypatch.setattr(nearlock.bridgeac, "centres", centres)
     monkeypatch.setattr(detector_bench, "integrator_capacitance", lambda env: 80e-12)
     # fast and slow runs 1 % either side: the zero sits 0.2 % low at 1.08 V and 0.1 % low at 1.32 V
@@ -122,9 +124,7 @@ def test_detector_supply_change_and_crossover(monkeypatch, tmp_path, capsys):
 
 
 def test_detector_with_a_ring_that_slows_with_vc2_fails(monkeypatch, tmp_path):
-    for name, value in (("HEADER", "h.spice"), ("NETLIST", "c.spice"), ("DIR", str(tmp_path)),
-                        ("VDD", "1.2"), ("TEMP", "27"), ("VLOW", "1.08"), ("VHIGH", "1.32")):
-        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    signoff_environment(monkeypatch, tmp_path)
     monkeypatch.setattr(nearlock.bridgeac, "centres", centres)
     monkeypatch.setattr(detector_bench, "integrator_capacitance", lambda env: 80e-12)
     monkeypatch.setattr(detector_bench, "supply_end", lambda env, folder, vdd, label: {
