@@ -55,16 +55,21 @@ boost_pm and resolution hold on the new bias: 88.0 to 88.4 degrees and 2.93 to 3
 circuit of commit d05a19d). The integrator amplifier's loop has 73.6 degrees of margin at tt
 (integrator bench), held by a goal of 55 degrees.
 
-Each CI bench's CPU, single-threaded, with eight runs sharing the machine, from the CI run at commit
-f051c08 (the CI run of this circuit replaces it below once it has run):
+Each CI bench's CPU, single-threaded, with eight runs sharing the machine, from the CI run of
+commit 01cc0c3 on a fresh clone in this session (.ci/run, started 09:07 UTC on 2026-12-21 with up to
+six other runs on the machine for its first 40 minutes):
 
 | Bench | CPU-minutes a run | Runs in CI |
 |---|---|---|
-| lock | 71 to 80 | 3 |
-| detector | 21 to 30 | 8 (mismatch samples at tt) |
-| supply | 31 and 40 (ss_cold stopped, see signoff/pending) | 3 |
-| start | past its 45-minute limit in every run | 3 |
-| noise, boost | under 1 | 3 each |
+| lock | 66.6 at tt (39.9 a simulated us), 70.7 at ss_cold (62.4), 57.9 at ff_hot (26.1) | 3 |
+| detector | 23.4 to 25.4 (samples 1 to 7) | 8 (mismatch samples at tt) |
+| supply, open loop only | 21.2 to 21.5 | 3 |
+| start | still running after 30 minutes when this was written; past its 45-minute limit at commit f051c08 (pending: start) | 3 |
+| noise, boost, integrator | under 2 | 3 each |
+
+The lock runs of that CI run gave the figures of the table above to the last digit. The run had not
+ended when this was written (its start runs were still going), so its wall time is not known; the
+CI run before it (commit f051c08) took 101 minutes.
 
 <!-- results:begin -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Open because |
