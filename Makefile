@@ -3,10 +3,11 @@ TEMP ?= 27
 VDD ?= 1.2
 CONFIG := signoff/kitwienfll.toml
 LONG_CONFIG := benches/long.toml
+comma := ,
 IVERILOG ?= iverilog
 YOSYS ?= yosys
 
-.PHONY: all cosim counter lock supply-loop crossed noise test check clean
+.PHONY: all cosim counter lock supply-loop crossed noise integrator-margin test check clean
 
 all: cosim counter
 
@@ -39,13 +40,21 @@ crossed:
 		--samples 0 --out build/crossed | tee build/crossed.log
 	python3 scripts/crossed_table.py build/crossed.log
 
+# stands in for the margin's [[goal]], whose bench signoff run leaves out (signoff/pending)
+MARGIN_CORNERS := tt ss_cold ff_hot
+integrator-margin:
+	rm -rf build/integrator
+	signoff sim $(CONFIG) integrator --corner $(subst $(eval) ,$(comma),$(MARGIN_CORNERS)) --samples 0 \
+		--out build/integrator
+	python3 scripts/margin.py pm_deg 55 $(foreach corner,$(MARGIN_CORNERS),build/integrator/spec/integrator/$(corner)/run.log)
+
 noise:
 	scripts/run_corner.sh noise tt $(TEMP) 1.2
 
 test: cosim
 	python3 -m pytest -q tests
 
-check: all test
+check: all test integrator-margin
 	signoff run $(CONFIG)
 
 clean:
