@@ -3,7 +3,7 @@ start-up of bias, preset and ring: enable step, supply ramps, zero-current start
 .include ../spice/ring.spice
 .include ../spice/integrator.spice
 .include ../spice/cb.spice
-.param vdd=1.2
+.param settled=0
 .param vstop=0
 .param tsup=1u
 .param ramp=1u
@@ -16,24 +16,35 @@ start-up of bias, preset and ring: enable step, supply ramps, zero-current start
 .option trtol=1
 
 * ideal supply, because a source resistance stops the power-up on 'timestep too small'
-vsup vdd 0 pwl(0 0 {tsup} 0 {tsup+ramp} {vstop > 0 ? vstop : vdd})
+vsup vdd 0 pwl(0 {settled*vdd} {tsup} {settled*vdd} {tsup+ramp} {vstop > 0 ? vstop : vdd})
 vsen enx 0 pwl(0 0 {ten} 0 {ten+ten_rise} {vstop > 0 ? vstop : vdd})
 ren enx en 1k
 
-xbias vdd 0 en ready ibcb ibring rep ibint bias
+* bias outputs, each through its own ammeter
+xbias vdd 0 en ready ibcb ibring irb ibint bias
 vmrg ibring ibr 0
+vmrep rep irb 0
+vmint ibint ibi 0
 xring vdd 0 en ready vc2 ibr rep vmid t0 t1 t2 t3 t4 t5 t6 t7 t8 ring
+
 * the notch is parked on its transfer phase, so vc2 holds the preset level once released
 vq q 0 0
 rq0 q q0 1k
 rq1 q q1 1k
-xint vdd 0 en ready ibint rep vmid vc1 vc2 q0 q1 integrator
+xint vdd 0 en ready ibi rep vmid vc1 vc2 q0 q1 integrator
+
 * the reference run forces vc2 to the preset level
 evc2 vc2f 0 vmid 0 1
 rvc2 vc2f vc2 {rforce}
+
 * the buffer on the bias output, for its replica of dio that sets vmid; choppers static, its output into vc1
 vmcb ibcb dcb 0
 xcb vdd 0 cbp cbn vdd 0 vdd 0 dcb vc1 rep cb
+
+* the buffer's inputs float at dc behind their booster loops, so the operating points start them near
+* their running level
+.nodeset v(cbp)=0.2 v(cbn)=0.2
+
 * divider and combiner gate loads on the taps
 cl0 t0 0 4f
 cl1 t1 0 4f
@@ -50,53 +61,63 @@ set num_threads=1
 * the first call prints nothing and only starts the clock, so that each later call times its own case
 rusage cputime
 
-* reference: steady supply, vc2 forced to the preset level
+* the two enable steps start from the operating point with the supply settled and en low
+
+* reference: vc2 forced to the preset level
+alterparam settled=1
+alterparam ten=0.5u
+alterparam ten_rise=1n
 alterparam rforce=1
 reset
-tran 2n 55u 0 20n uic
-write start_ref.raw v(t0) v(t1) i(vmcb) i(vmrg) i(vsup) v(ready) v(en) v(vdd) v(vmid) v(vc2)
+tran 2n 9u 0 20n
+write start_ref.raw v(t0) v(t1) i(vmcb) i(vmrg) i(vmrep) i(vmint) v(ready) v(en) v(vdd) v(vmid) v(vc2)
+echo case ref
 rusage cputime
 
-* enable step on a settled supply
+* enable step
 alterparam rforce=1e12
-alterparam ten=30u
-alterparam ten_rise=1n
 reset
-tran 2n 80u 0 20n uic
-write start_step.raw v(t0) v(t1) i(vmcb) i(vmrg) v(ready) v(en) v(vdd) v(vmid) v(vc1) v(vc2)
+tran 2n 9u 0 20n
+write start_step.raw v(t0) v(t1) i(vmcb) i(vmrg) i(vmrep) i(vmint) v(ready) v(en) v(vdd) v(vmid) v(vc1) v(vc2)
+echo case step
 rusage cputime
 
 * zero-current start: a fast supply step drags pg to the rail through its decoupling
+alterparam settled=0
 alterparam ramp=0.1u
 alterparam ten=1u
 alterparam ten_rise=0.1u
 reset
-tran 2n 50u 0 20n uic
-write start_zero.raw v(t0) v(t1) i(vmcb) i(vmrg) v(ready) v(en) v(vdd) v(vmid) v(vc1) v(vc2)
+tran 2n 11u 0 20n uic
+write start_zero.raw v(t0) v(t1) i(vmcb) i(vmrg) i(vmrep) i(vmint) v(ready) v(en) v(vdd) v(xbias.pg) v(vmid) v(vc1) v(vc2)
+echo case zero
 rusage cputime
 
 * 10 us supply ramp, enable tied high
 alterparam ramp=10u
 alterparam ten_rise=10u
 reset
-tran 2n 60u 0 20n uic
-write start_ramp10.raw v(t0) v(t1) i(vmcb) i(vmrg) v(ready) v(en) v(vdd) v(vmid) v(vc1) v(vc2)
+tran 2n 18u 0 20n uic
+write start_ramp10.raw v(t0) v(t1) i(vmcb) i(vmrg) i(vmrep) i(vmint) v(ready) v(en) v(vdd) v(vmid) v(vc1) v(vc2)
+echo case ramp10
 rusage cputime
 
 * rail stopping at 1.03 v, where ready must still rise
 alterparam vstop=1.03
 reset
-tran 2n 55u 0 20n uic
-write start_rail103.raw v(t0) v(t1) i(vmcb) i(vmrg) v(ready) v(en) v(vdd)
+tran 2n 15u 0 20n uic
+write start_rail103.raw v(t0) v(t1) v(ready) v(en) v(vdd)
+echo case rail103
 rusage cputime
 
-* 1 ms supply ramp, enable tied high
+* 1 ms supply ramp, enable tied high; last, because its ring runs for about 300 us from the rail trip
 alterparam vstop=0
 alterparam ramp=1000u
 alterparam ten_rise=1000u
 reset
-tran 2n 1015u 0 50n uic
-write start_ramp1000.raw v(t0) v(t1) i(vmcb) i(vmrg) v(ready) v(en) v(vdd) v(vmid) v(vc1) v(vc2)
+tran 2n 1005u 0 50n uic
+write start_ramp1000.raw v(t0) v(t1) i(vmcb) i(vmrg) i(vmrep) i(vmint) v(ready) v(en) v(vdd) v(vmid) v(vc1) v(vc2)
+echo case ramp1000
 rusage cputime
 .endc
 .end
