@@ -69,7 +69,7 @@ alterparam ten=0.5u
 alterparam ten_rise=1n
 alterparam rforce=1
 reset
-tran 2n 9u 0 20n
+tran 2n 9.5u 0 20n
 write start_ref.raw v(t0) v(t1) i(vmcb) i(vmrg) i(vmrep) i(vmint) v(ready) v(en) v(vdd) v(vmid) v(vc2)
 echo case ref
 rusage cputime
@@ -77,7 +77,7 @@ rusage cputime
 * enable step
 alterparam rforce=1e12
 reset
-tran 2n 9u 0 20n
+tran 2n 9.5u 0 20n
 write start_step.raw v(t0) v(t1) i(vmcb) i(vmrg) i(vmrep) i(vmint) v(ready) v(en) v(vdd) v(vmid) v(vc1) v(vc2)
 echo case step
 rusage cputime
@@ -88,7 +88,7 @@ alterparam ramp=0.1u
 alterparam ten=1u
 alterparam ten_rise=0.1u
 reset
-tran 2n 11u 0 20n uic
+tran 2n 10.5u 0 20n uic
 write start_zero.raw v(t0) v(t1) i(vmcb) i(vmrg) i(vmrep) i(vmint) v(ready) v(en) v(vdd) v(xbias.pg) v(vmid) v(vc1) v(vc2)
 echo case zero
 rusage cputime
@@ -97,7 +97,7 @@ rusage cputime
 alterparam ramp=10u
 alterparam ten_rise=10u
 reset
-tran 2n 18u 0 20n uic
+tran 2n 17u 0 20n uic
 write start_ramp10.raw v(t0) v(t1) i(vmcb) i(vmrg) i(vmrep) i(vmint) v(ready) v(en) v(vdd) v(vmid) v(vc1) v(vc2)
 echo case ramp10
 rusage cputime

@@ -332,3 +332,12 @@ def test_main_without_a_case_fails(tmp_path):
     (tmp_path / "start_zero.raw").unlink()
     with pytest.raises(measure.MeasureError, match="no such raw file"):
         start_post.main(tmp_path)
+
+
+def test_reference_keep_alive_limit_is_a_twentieth_of_the_smallest_output():
+    wave = waves()
+    wave["i(vmrep)"] = np.full_like(wave["time"], 9e-9)
+    start_post.references(wave, VDD)
+    wave["i(vmrep)"] = np.full_like(wave["time"], 11e-9)
+    with pytest.raises(measure.MeasureError, match="not off while running"):
+        start_post.references(wave, VDD)
