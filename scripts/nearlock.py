@@ -165,7 +165,8 @@ def closed_loop_deck(env, vdd, vc1, level, name, extra=""):
         f"vsup vdd 0 {vdd}",
         "xdut vdd 0 vdd clk9 kitwienfll",
         "cclk9 clk9 0 5f",
-        f".ic v(xdut.vc1)={vc1:.5f} {nodes} {ring_ic}",
+        # the preset's drive-period count starts full, so that the loop is closed from the first step
+        f".ic v(xdut.vc1)={vc1:.5f} {nodes} {ring_ic} v(xdut.xint.xrel.armed)={vdd}",
         # the bridge's middle nodes reach dc only through rsil into the buffer's inputs
         f".nodeset v(xdut.outp)={openloop.BRIDGE_LEVEL} v(xdut.outn)={openloop.BRIDGE_LEVEL}",
         # newton iterates diverge at divider edges at a looser truncation tolerance

@@ -1,6 +1,25 @@
 .subckt integrator vdd vss en ready ib rep vmid vc1 vc2 q0 q1
-xcore vdd vss en ready ib rep vmid vc1 vc1 vo vc2 q0 q1 integrator_core
+* the preset holds until the second drive period after ready, because the bridge's own start
+* otherwise kicks vc2 about 30 mv and the ring 17 to 24 % fast
+xrel vdd vss en ready q0 q1 armed integrator_release
+xcore vdd vss en armed ib rep vmid vc1 vc1 vo vc2 q0 q1 integrator_core
 .ends integrator
+
+* charge pump counting drive periods
+* cs charges to vdd while q1 is low and shares onto ca while q1 is high and q0 low, once a drive period;
+* with cs at 0.6 of ca the level passes the preset gate's threshold (about half the supply) on the
+* second transfer, 0.375 and 0.61 of the supply after the first two
+.subckt integrator_release vdd vss en ready q0 q1 armed
+xhold en ready hold vdd vss integrator_nand2
+xq1b q1 q1b vdd vss integrator_inv
+xchg ns q1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* two pmos in series on the transfer, because an nmos would stop near vdd - vth at ss_cold 1.08 v
+xsh1 ns q0 nx vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsh2 nx q1b armed vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xclr armed hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcs ns vss cap_cmim w=6.2u l=6.2u
+xca armed vss cap_cmim w=8.1u l=8.1u
+.ends integrator_release
 
 * the amplifier's inverting input (inm) and output (vo) have pins of their own so that the
 * integrator bench can open the loop on this netlist; integrator ties inm to vc1

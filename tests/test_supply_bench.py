@@ -92,6 +92,8 @@ def test_closed_loop_deck_starts_near_lock(tmp_path):
     start = next(line for line in deck if line.startswith(".ic"))
     assert "v(xdut.vc1)=0.70123" in start
     assert "v(xdut.vc2)=0.71456" in start and "v(xdut.xint.vo)=0.71456" in start
+    # the preset's count starts full, or the preset would pull vc2 back to vmid
+    assert "v(xdut.xint.xrel.armed)=1.08" in start
     assert ".option trtol=1" in deck
     assert not any("chgtol" in line or "xtrtol" in line for line in deck)
 
