@@ -52,6 +52,8 @@ let loop_ph = 180 / pi * cph(loop)
 meas ac ugf_p when loop_db = 0
 meas ac ph_p find loop_ph at = ugf_p
 meas ac a0_db_p find loop_db at = 1k
+let a0_3db_p = a0_db_p - 3
+meas ac pole_p when loop_db = a0_3db_p
 let pm_p = 180 + ph_p
 let a0_p = 10 ^ (a0_db_p / 20)
 
@@ -64,14 +66,17 @@ let loop_ph = 180 / pi * cph(loop)
 meas ac ugf_n when loop_db = 0
 meas ac ph_n find loop_ph at = ugf_n
 meas ac a0_db_n find loop_db at = 1k
+let a0_3db_n = a0_db_n - 3
+meas ac pole_n when loop_db = a0_3db_n
 let pm_n = 180 + ph_n
 let a0_n = 10 ^ (a0_db_n / 20)
 
 let pm_deg = ac1.pm_p * (ac1.pm_p le pm_n) + pm_n * (pm_n lt ac1.pm_p)
 let ugf_p = ac1.ugf_p
 let a0_p = ac1.a0_p
+let pole_p = ac1.pole_p
 let pm_p = ac1.pm_p
 let ib_ua = op1.ib_ua
-print ib_ua ugf_p a0_p pm_p ugf_n a0_n pm_n pm_deg
+print ib_ua ugf_p a0_p pole_p pm_p ugf_n a0_n pole_n pm_n pm_deg
 .endc
 .end

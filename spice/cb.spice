@@ -25,10 +25,14 @@ xrx ref vss vss rhigh w=0.5u l=679.34u
 xmpr vbr vbr vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * booster tail bias, one mirror finger with its degeneration
-xmnv vbp ib snv vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* a wide device on the same gate holds the finger's drain near 0.12 v, because with its drain on the pmos
+* diode the finger's current rose 10 % from 1.08 to 1.32 v and the boosters' gain with it
+xmnv cnv ib snv vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnk vbp ib cnv vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrnv snv vss vss rhigh w=0.5u l=15.42u
 xrpb vdd spb vss rhigh w=0.5u l=15.42u
-xmpb vbp vbp spb vdd sg13_lv_pmos w=0.73u l=1.25u ng=1 as=0.2482p ad=0.2482p ps=2.14u pd=2.14u
+* long, so that the tails follow the diode over the rail
+xmpb vbp vbp spb vdd sg13_lv_pmos w=1.46u l=2.5u ng=1 as=0.4964p ad=0.4964p ps=3.6u pd=3.6u
 
 * mirror cascode bias
 * a narrow diode near the mirror's length, so that the mirror's drain-source room follows its saturation
@@ -38,28 +42,30 @@ xrnb snb vss vss rhigh w=0.5u l=15.42u
 xrpc vdd spc vss rhigh w=0.5u l=15.42u
 xmpc vbc vbc spc vdd sg13_lv_pmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* booster p, tail of one mirror finger
-xrtp vdd stp vss rhigh w=0.5u l=15.42u
-xmtp tp vbp stp vdd sg13_lv_pmos w=0.73u l=1.25u ng=1 as=0.2482p ad=0.2482p ps=2.14u pd=2.14u
+* booster p, tail of two mirror fingers
+xrtp vdd stp vss rhigh w=0.5u l=7.65u
+xmtp tp vbp stp vdd sg13_lv_pmos w=2.92u l=2.5u ng=2 as=0.584p ad=0.584p ps=4.6u pd=4.6u
 * pair sized for a source-gate drop above the cascode's gate-source drop
-xmip bop senp tp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* each pair sits in a well of its own on its common source, because with the wells on vdd the pair's
+* drop rose 33 mV over the rail at ss_cold and moved the pair's drain-source room and gain with it
+xmip bop senp tp tp sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * only the output side is loaded, so that the reference side never runs out of headroom
-xmrp vss ref tp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* load to vss for the largest drop, and so the gain, below the pair
-* part of the load is a copy of the bias current, so that the pair stays near balance while the tail
-* grows from ss_cold to ff_hot. With the resistor alone the pair's offset lifted the bridge side 85 mV at ff_hot.
-xrlp bop vss vss rhigh w=0.5u l=1600u
-xmlp bop ib slp vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrslp slp vss vss rhigh w=0.5u l=61.67u
+* half width, for an offset near nkT/q ln 2 that lifts the bridge side as the sinks' saturation voltage rises
+* with temperature (26 mV at ss_cold, 33 mV at tt and 47 mV at ff_hot against a pair of equal widths)
+xmrp vss ref tp tp sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* load, a copy of the bias current at about half the tail, so that the pair stays near balance at every corner
+* no load resistor, since the 1600 um rhigh load put about 75 fF (kit model) on the booster output and held
+* the booster loop's pole near 290 khz at ss_cold
+xmlp bop ib slp vss sg13_lv_nmos w=0.77u l=1u ng=1 as=0.2618p ad=0.2618p ps=2.22u pd=2.22u
+xrslp slp vss vss rhigh w=0.5u l=12.1u
 
 * booster n
-xrtn vdd stn vss rhigh w=0.5u l=15.42u
-xmtn tn vbp stn vdd sg13_lv_pmos w=0.73u l=1.25u ng=1 as=0.2482p ad=0.2482p ps=2.14u pd=2.14u
-xmin bon senn tn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrn vss ref tn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrln bon vss vss rhigh w=0.5u l=1600u
-xmln bon ib sln vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrsln sln vss vss rhigh w=0.5u l=61.67u
+xrtn vdd stn vss rhigh w=0.5u l=7.65u
+xmtn tn vbp stn vdd sg13_lv_pmos w=2.92u l=2.5u ng=2 as=0.584p ad=0.584p ps=4.6u pd=4.6u
+xmin bon senn tn tn sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrn vss ref tn tn sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmln bon ib sln vss sg13_lv_nmos w=0.77u l=1u ng=1 as=0.2618p ad=0.2618p ps=2.22u pd=2.22u
+xrsln sln vss vss rhigh w=0.5u l=12.1u
 
 * gate chopper, long transmission gates because short switches are off at the cascode gate level at ss and 1.08 V
 xmgpa bop ch ga vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -77,9 +83,10 @@ xmcnb inn ch sb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 xmcpb inp chb sb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcna inn chb sa vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* boosted cascodes, wide and long for a gate level the boosters can reach at ss
-xmka dio ga sa vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmkb out gb sb vss sg13_lv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* boosted cascodes, wide for a gate level the boosters can reach at ss
+* 0.5 um long for less gate capacitance on the booster outputs and more drain-source room for the pairs
+xmka dio ga sa vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmkb out gb sb vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * mirror, 1.25 um long, a source-gate drop that holds mirror and cascode in saturation at ff
 * light degeneration, about 45 mV at ff_hot, to leave the output cascode room at the top of the vc1 window
@@ -100,15 +107,15 @@ xmko out vbc pb vdd sg13_lv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=
 
 * replica of dio, the level that the loop locks vc1 to (the ring's mid-window level follows it), so that the
 * output conductance sees no drift of vc1 - dio with the supply
-* two sink fingers, each under a one-finger copy of a cascode, one on ga and one on gb so that both booster
+* two sink fingers, each under a one-finger copy of a cascode at its length, one on ga and one on gb so that both booster
 * loads stay equal; the cascodes hold the sinks' drains near the bridge level as on the real sinks, where
 * an uncascoded copy at 0.5 to 0.8 v drew 23 % more and rose 16 % against the sinks' 10 % from 1.08 to 1.32 v
 xrs1 srs1 vss vss rhigh w=0.5u l=16.17u
 xms1 drs1 ib srs1 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmk1 rep ga drs1 vss sg13_lv_nmos w=1.818u l=1u ng=1 as=0.618p ad=0.618p ps=4.32u pd=4.32u
+xmk1 rep ga drs1 vss sg13_lv_nmos w=1.818u l=0.5u ng=1 as=0.618p ad=0.618p ps=4.32u pd=4.32u
 xrs2 srs2 vss vss rhigh w=0.5u l=16.17u
 xms2 drs2 ib srs2 vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmk2 rep gb drs2 vss sg13_lv_nmos w=1.818u l=1u ng=1 as=0.618p ad=0.618p ps=4.32u pd=4.32u
+xmk2 rep gb drs2 vss sg13_lv_nmos w=1.818u l=0.5u ng=1 as=0.618p ad=0.618p ps=4.32u pd=4.32u
 * two mirror fingers at the two sink fingers' current, with two fingers' share of the mirror's degeneration
 * (the resistor lengths hold the per-finger resistance with the contact ends counted), body at vdd as on the mirror
 xrr vdd srr vss rhigh w=0.5u l=8.04u
