@@ -7,7 +7,7 @@ comma := ,
 IVERILOG ?= iverilog
 YOSYS ?= yosys
 
-.PHONY: all cosim counter lock supply-loop crossed noise integrator-margin test check clean
+.PHONY: all cosim counter lock supply-loop start-ramp crossed noise integrator-margin test check clean
 
 all: cosim counter
 
@@ -31,6 +31,10 @@ lock: cosim
 # the supply bench with the closed loop at both supply ends, past a CI run's limit
 supply-loop:
 	CONFIG=$(LONG_CONFIG) SUPPLY_LOOP=1 scripts/run_corner.sh supply $(CORNER) $(TEMP) $(VDD)
+
+# the start row's 1 ms supply ramp, past a CI run's budget
+start-ramp:
+	CONFIG=$(LONG_CONFIG) scripts/run_corner.sh start_ramp $(CORNER) $(TEMP) $(VDD)
 
 # each block's shortest bench at ss 125 C and ff -40 C, both supply ends; the table goes into README.md
 CROSSED_BENCHES := bias_dc cb_dc boost ring_range integrator

@@ -1,5 +1,10 @@
-"""Post of the start bench: time from enable or from the supply reaching 95% until every bias current
-and the ring's preset frequency stay within 10% of their reference values."""
+"""Post of the start benches: time from enable or from the supply reaching 95% until every bias current
+and the ring's preset frequency stay within 10% of their reference values.
+
+The start bench holds the short cases and prints their worst as short_settle_us. The 1 ms ramp runs
+its ring for about 300 us from the rail trip, so it has a bench of its own (start_ramp, make
+start-ramp) whose post is called with 'ramp' and prints ramp1000_us. Neither prints the row's
+settle_us, which needs both."""
 
 import os
 import sys
@@ -13,7 +18,7 @@ import rawfile  # noqa: E402
 import spicerun  # noqa: E402
 
 BAND = 0.10
-JUDGED = ("start_step", "start_zero", "start_ramp10", "start_ramp1000")
+CASES = {"short": ("start_step", "start_zero", "start_ramp10"), "ramp": ("start_ramp1000",)}
 ZERO_RUN = "start_zero"
 RAIL_RUN = "start_rail103"
 RAIL_VOLTS = 1.03
@@ -186,9 +191,11 @@ def judge(run, waves, vdd, currents, frequency):
         raise measure.MeasureError(f"{run}: {error}") from None
 
 
-def main(folder):
+def main(folder, cases="short"):
     folder = Path(folder)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    if cases not in CASES:
+        raise measure.MeasureError(f"unknown cases {cases!r}: {' or '.join(CASES)}")
 
     reference = rawfile.vectors(folder / "start_ref.raw")
     check_single_edge("start_ref", reference, vdd)
@@ -200,7 +207,7 @@ def main(folder):
     # every case is judged and printed before a failure ends the post
     times = {}
     failures = []
-    for run in JUDGED:
+    for run in CASES[cases]:
         try:
             waves = rawfile.vectors(folder / f"{run}.raw")
             if run == ZERO_RUN:
@@ -211,15 +218,17 @@ def main(folder):
             failures.append(str(error))
             continue
         print(f"{run[6:]}_us = {times[run] * 1e6:.2f}")
-    try:
-        rail = rail_ready(rawfile.vectors(folder / f"{RAIL_RUN}.raw"))
-        print(f"rail103_ready_us = {rail * 1e6:.2f}")
-    except (measure.MeasureError, rawfile.RawFileError, KeyError) as error:
-        failures.append(str(error))
+    if cases == "short":
+        try:
+            rail = rail_ready(rawfile.vectors(folder / f"{RAIL_RUN}.raw"))
+            print(f"rail103_ready_us = {rail * 1e6:.2f}")
+        except (measure.MeasureError, rawfile.RawFileError, KeyError) as error:
+            failures.append(str(error))
     if failures:
         raise measure.MeasureError("; ".join(failures))
-    print(f"settle_us = {max(times.values()) * 1e6:.2f}")
+    if cases == "short":
+        print(f"short_settle_us = {max(times.values()) * 1e6:.2f}")
 
 
 if __name__ == "__main__":
-    spicerun.guarded(main, "start post", os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
+    spicerun.guarded(main, "start post", os.environ.get("SIGNOFF_DIR", "."), *sys.argv[1:2])

@@ -291,7 +291,6 @@ def write_bench(folder, step_at=14e-6, ramp_at=18e-6):
     write_case(folder, "start_step", waves(current_at=step_at))
     write_case(folder, "start_zero", zero_waves(0.0, 0.0))
     write_case(folder, "start_ramp10", waves(current_at=ramp_at))
-    write_case(folder, "start_ramp1000", waves())
     rail = rail_waves(20e-6)
     rail.update({"v(t0)": np.zeros_like(rail["time"]), "v(t1)": np.zeros_like(rail["time"])})
     write_case(folder, "start_rail103", rail)
@@ -309,22 +308,41 @@ def test_main_prints_the_latest_case(tmp_path, capsys):
     assert printed["step_us"] == pytest.approx(16.0, abs=0.03)
     assert printed["zero_us"] == pytest.approx(14.55, abs=0.03)
     assert printed["ramp10_us"] == pytest.approx(8.0, abs=0.03)
-    assert printed["settle_us"] == pytest.approx(16.0, abs=0.03)
+    assert printed["short_settle_us"] == pytest.approx(16.0, abs=0.03)
+    assert "settle_us" not in printed
     assert printed["ref_ibint_ua"] == pytest.approx(0.2)
     write_bench(tmp_path, ramp_at=28e-6)
     start_post.main(tmp_path)
-    assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(18.0, abs=0.03)
+    assert figures(capsys.readouterr().out)["short_settle_us"] == pytest.approx(18.0, abs=0.03)
 
 
 def test_main_fails_on_one_bad_case_and_prints_the_rest(tmp_path, capsys):
     write_bench(tmp_path)
-    write_case(tmp_path, "start_ramp1000", waves(ring_frequency=0.8 * FREQUENCY))
-    with pytest.raises(measure.MeasureError, match="start_ramp1000"):
+    write_case(tmp_path, "start_ramp10", waves(ring_frequency=0.8 * FREQUENCY))
+    with pytest.raises(measure.MeasureError, match="start_ramp10"):
         start_post.main(tmp_path)
     printed = capsys.readouterr().out
-    assert "step_us" in printed and "settle_us" not in printed
-    assert figures(printed)["ramp1000_ring_end_pct"] == pytest.approx(-20.0, abs=1.0)
+    assert "step_us" in printed and "short_settle_us" not in printed
+    assert figures(printed)["ramp10_ring_end_pct"] == pytest.approx(-20.0, abs=1.0)
     assert figures(printed)["step_ring_end_pct"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_ramp_bench_judges_only_the_1ms_case(tmp_path, capsys):
+    write_case(tmp_path, "start_ref", waves())
+    write_case(tmp_path, "start_ramp1000", waves(current_at=21e-6))
+    start_post.main(tmp_path, "ramp")
+    printed = figures(capsys.readouterr().out)
+    assert printed["ramp1000_us"] == pytest.approx(11.0, abs=0.03)
+    assert "short_settle_us" not in printed and "settle_us" not in printed
+    write_case(tmp_path, "start_ramp1000", waves(ring_frequency=1.2 * FREQUENCY))
+    with pytest.raises(measure.MeasureError, match="start_ramp1000"):
+        start_post.main(tmp_path, "ramp")
+
+
+def test_unknown_case_set_fails(tmp_path):
+    write_bench(tmp_path)
+    with pytest.raises(measure.MeasureError, match="unknown cases"):
+        start_post.main(tmp_path, "long")
 
 
 def test_main_without_a_case_fails(tmp_path):
