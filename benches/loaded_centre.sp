@@ -3,7 +3,7 @@ cb buffer-loaded bridge centre at both supply ends
 .include ../spice/cb.spice
 .include ../spice/bridge.spice
 
-.param vsup = {vlow}
+.param vsup = {vdd}
 vsup vdd 0 {vsup}
 
 * bridge driven differentially through the drivers' on-resistance
@@ -35,45 +35,19 @@ xcb vdd 0 bpi bni vdd 0 vdd 0 ib vc1 rep cb
 .control
 save i(vmp) i(vmn)
 
-* supply low
+* the corner's own supply, then both ends
 ac lin 801 50k 800k
 let phase = cph(i(vmp) - i(vmn))
-* zero of the phase by linear interpolation, since meas keeps only seven digits (up to 4 ppm)
-let last = length(phase) - 1
-let above = phase[0, last - 1]
-let below = phase[1, last]
-let freq = real(frequency)
-let f_left = freq[0, last - 1]
-let f_right = freq[1, last]
-let falls = (above gt 0) * (below le 0)
-let crossing = f_left + above * (f_right - f_left) / (above - below + 1 - falls)
-let f_low = mean(falls * crossing) * last
-let count_low = mean(falls) * last
-
-* supply high
+wrdata centre_corner.txt phase
+alterparam vsup = {vlow}
+reset
+ac lin 801 50k 800k
+let phase = cph(i(vmp) - i(vmn))
+wrdata centre_low.txt phase
 alterparam vsup = {vhigh}
 reset
 ac lin 801 50k 800k
 let phase = cph(i(vmp) - i(vmn))
-let last = length(phase) - 1
-let above = phase[0, last - 1]
-let below = phase[1, last]
-let freq = real(frequency)
-let f_left = freq[0, last - 1]
-let f_right = freq[1, last]
-let falls = (above gt 0) * (below le 0)
-let crossing = f_left + above * (f_right - f_left) / (above - below + 1 - falls)
-let f_high = mean(falls * crossing) * last
-let count_high = mean(falls) * last
-
-* crossings must be 2, one at each end
-let shift_ppm = (f_high / ac1.f_low - 1) * 1e6
-let f_low = ac1.f_low
-let crossings = ac1.count_low + count_high
-if crossings = 2
-  print f_low f_high shift_ppm crossings
-else
-  echo the phase crosses zero $&crossings times over both supply ends, not once at each
-end
+wrdata centre_high.txt phase
 .endc
 .end

@@ -1,0 +1,36 @@
+"""Post of the loaded_centre bench: the buffer-loaded bridge centre at the corner's supply and at
+both ends, and its change between the ends in ppm."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+SUPPLIES = ("corner", "low", "high")
+
+
+def centre(path):
+    """Centre from a wrdata table of frequency and phase; a garbled or short table fails."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if table.shape[1] < 2:
+        raise measure.MeasureError(f"{path}: needs a frequency and a phase column")
+    return measure.phase_zero(table[:, 0], table[:, 1])
+
+
+def main(folder):
+    found = {supply: centre(Path(folder) / f"centre_{supply}.txt") for supply in SUPPLIES}
+    for supply, hertz in found.items():
+        print(f"f_{supply}_khz = {hertz * 1e-3:.4f}")
+    print(f"shift_ppm = {(found['high'] / found['low'] - 1) * 1e6:.1f}")
+
+
+if __name__ == "__main__":
+    spicerun.guarded(main, "loaded centre post", os.environ.get("SIGNOFF_DIR", "."))
