@@ -499,3 +499,132 @@ peaks. Putting the cascodes' wells on their sources and resizing the bias diode 
 between the two but did not widen the room, and 60 um cascodes moved the operating point elsewhere
 (hand runs of an operating-point deck at tt, ss_cold and ff_hot, on copies of the cell of commit
 1b056be). This stays on the pending list as cb_headroom.
+
+Preset held for two drive periods
+---------------------------------
+
+The integrator's preset now releases on the second notch transfer after ready, so that the bridge's
+start (see Start of the bridge) passes while the amplifier still follows rep with the 80 pF
+shorted. A charge pump in the integrator cell counts the drive periods: a 58 fF cap_cmim charges to
+the rail while Q1 is low and shares onto 98 fF while Q1 is high and Q0 low, and the preset gate's
+own input threshold ends the count. The shared level is 0.30 to 0.39 of the supply after the first
+transfer and 0.56 to 0.63 after the second at tt, ss_cold and ff_hot, and the preset releases on the
+second transfer, 1.6 drive periods after ready with Johnson phases at 250 kHz, and again after a
+second ready (``signoff sim signoff/kitwienfll.toml release --corner tt,ss_cold,ff_hot --samples 0``).
+The transfer uses two PMOS in series, because an NMOS would stop
+near the supply less its threshold, about half the supply at ss_cold and 1.08 V. The pump adds ten
+MOS to the whole circuit. Benches that drive the integrator's core directly see no change.
+
+The hold did not shorten lock. With it and the new boosters the whole circuit locked 50.84, 37.87
+and 56.74 us after EN at tt, ss_cold and ff_hot, against 48.06, 37.31 and 55.58 before (``signoff sim
+signoff/kitwienfll.toml lock --corner CORNER --samples 0`` at commit 3ec0ffa, with five to eight other
+runs on the machine). The ring at the preset sits 5.4 % slow at tt, 9 to 15 % fast at ss_cold and
+11 % slow at ff_hot, and once released the loop slews past 4 f0 by about as much again (+5.5 % at tt
+6 us after the release, +29 % at ss_cold and +11 % at ff_hot) before it settles with a time constant
+of 12 to 15 us. The slew runs on through the loop's delay of about one drive period, the notch's and
+the detector's together. At ss_cold VC2 also rises 52 mV in the first drive period after the release,
+against the ring's error, which the bridge's start cannot explain at that point. A preset within a
+few percent of 4 f0 (the ring's base) is what lock time rests on.
+
+The open-loop detector deck, whose taps run from its start, now releases 1.5 drive periods after its
+own release at 0.5 us. Its current into VC1 at tt, 1 % fast, was 80.6, 19.2, 13.56, 13.04, 12.98,
+12.965, 12.958, 12.957 and 12.9565 nA over the drive periods from 3 us on (the detector deck of
+scripts/openloop.py with SETTLE_PERIODS at 8, run once at tt and 1.08 V on the cells of this change), so the period that the bench averages (the fifth after 0.5 us) is within
+0.1 nA of the end, about 75 ppm of lock. The remaining tail is the bridge's coupling capacitors
+settling through the buffer's input, not the preset, and it is why the detector's settling was not
+shortened.
+
+Booster loop gain at the drive frequency
+----------------------------------------
+
+The buffer-loaded centre moved +739, +1640 and +319 ppm from 1.08 to 1.32 V at tt, ss_cold and ff_hot
+(``benches/loaded_centre.sp``, which interpolates the phase zero because ``meas`` keeps seven digits).
+A helper's cut of the boosters moves it +332, +628 and +214 ppm, with the booster pole at ss_cold
+raised from 286 to 783 kHz and the loop gain at f_drv from about 6.5 to 10.9 there. The changes:
+
+- The 1600 um rhigh load is gone: by the kit model it put about 75 fF on the booster output and
+  held the pole near 290 kHz at ss_cold. The load is a copy of the bias current at about half the
+  tail.
+- The tail bias finger has a wide device stacked on it, so that its drain no longer follows the rail.
+  The tails' current rose 10 % from 1.08 to 1.32 V and now rises 2 %.
+- Each pair sits in a well of its own on its common source. With the wells on vdd the pair's drop rose
+  33 mV over the rail at ss_cold.
+- The boosted cascodes are 0.5 um long, for less gate capacitance on the booster outputs.
+- The pair's reference-side device is half width, so that its offset keeps the bridge-side level
+  that the old unbalanced pair gave.
+
+The phase margin falls from 88 to 76 to 78 degrees and the noise estimate rises 5 to 7 % (3.07 to
+3.53 mK); the buffer draws 0.6 uA more at tt (14.81 uA). The boosters' own saturation margin halves,
+to 21.6 mV at ff_hot. What is left at ss_cold is mostly not the booster: the input impedance still
+falls about 9 % over the rail, of which about 4 % is the booster, 2.5 % the cascodes' own
+transconductance as their drains on dio rise 0.24 V, 1.8 % CH1's on-resistance (its gate on the
+rail) and about 1 % the cascodes' output conductance. A CH1 gate drive and a cascode drain level that
+do not follow the rail come next, or about four times more loop gain.
+
+Tried and dropped: a 2 um pair (gain fell from 11.4 to 8.9, 865 ppm at tt), twice the pair current
+with the resistor load kept (1497 ppm at ss_cold, the tail still rising 10 %), a 4/4 um tail finger
+(689 ppm but 2.1 uA a tail), a pair of equal widths (the bridge side fell 26 to 47 mV and the sinks
+kept 2 mV of margin at ff_hot), 2 um current-source loads (gain 5.7 at ss_cold), half-width gate
+chopper switches (587 ppm at ss_cold, margin 72 degrees, switching not checked).
+
+Integrator margin outside signoff run
+-------------------------------------
+
+The integrator amplifier's margin was held by a [[goal]] on the integrator bench's pm_deg, but
+``signoff run`` runs only the benches that a specification row uses, so the goal found no figure and
+failed the CI run of commit ebd2df4. ``make integrator-margin`` now runs that bench at the three
+corners inside ``make check`` and fails below 55 degrees, and the goal stays open on the pending list
+with a reason that starts with 'tool:'.
+
+Start benches within the budget
+-------------------------------
+
+Nearly all of the start bench's time is the ring running: 1 to 4 CPU-seconds a simulated
+microsecond before ready and 9 to 17 after it at tt, about twice that at ss_cold where the ring runs
+at 1.70 MHz. The enable steps now start from the operating point with the supply up and EN low, and
+every case ends a few microseconds after the last thing judged, so the short cases (enable step,
+zero-current start, 10 us ramp, 1.03 V rail) take 683 CPU-seconds at tt (``signoff sim
+signoff/kitwienfll.toml start --corner tt --samples 0`` at commit 3ec0ffa). The deck used to set its
+own ``.param vdd=1.2`` after signoff's, so its earlier runs at ss_cold and ff_hot ran at 1.2 V.
+
+The 1 ms ramp runs its ring from the rail trip, about 700 us into the ramp at tt, to the end, about
+300 us at 15 CPU-seconds a microsecond, or about 82 CPU-minutes (a run stopped at 725 us, helper
+estimate). It has a bench of its own under ``make start-ramp``. A ready that also waits for the rail
+to stop rising would let it run its ring about 20 us. Until then the start row has no figure in CI,
+and the start bench prints its short cases' worst as short_settle_us.
+
+On the cells of commit ebd2df4 the zero-current start and the 10 us ramp failed at tt and ss_cold:
+the preset released about 2 us after the rail trip, while vmid was still 20 mV high after the supply
+step or the rail was still rising, and VC2 kept that level, so the ring ended 13 to 38 % off. A
+larger ready delay (xct at 22 um) fixed both at the three corners in a helper's variant. The
+integrator's preset now holds until the second notch transfer after ready instead, and in the start
+bench, whose notch is parked, it holds throughout, so VC2 follows vmid.
+
+Ring base from a fraction of the supply
+---------------------------------------
+
+A helper's second cut of the ring's base forces a fixed fraction of the supply (a rhigh divider, about
+0.12 V at tt) onto 22.9 mm of rsil through a PMOS-input error amplifier, and feeds the bias line and
+the follower bias from three followers on the amplifier's output. Every bias-line device sits on
+0.5 um fingers, because the threshold moves with finger width: with whole 2 um starvers and 0.3 um
+vbn devices the NMOS starvers ran at 3.7 to 7.5 times the line current over corners and the PMOS ones
+at 3.2 to 3.8 times, against 4. With matched starvers the ring's nodes swing rail to rail, so its
+period at a fixed current follows the supply, as the base does. In ``ring_range`` the balance came
+within 10 % of 4 f0 at both supply ends at tt, ss_cold, ff_hot, ss_hot and ff_cold (+3.0/-0.6 % at
+tt, -4.1/+5.7 % at ss_cold, -6.6/-9.3 % at ff_hot, +3.6/-0.2 % at ss_hot, +4.2/+0.3 % at ff_cold),
+with 0.8 % of base current a millivolt of offset against 1.8 %. The steering at ss_cold is only
+-19.0/+18.7 % against 25 %, and the ring draws 3.14 uA at tt against 2.5 uA (helper runs of
+``signoff sim benches/crossed.toml ring_range`` at each of those corners).
+
+It was not taken. In the start bench at ss_cold the ring never started within 9.5 us of enable,
+although ready rose at 2.47 us, and in the whole circuit at ss_cold the counter saw 41 clk9 edges in
+the first 16 us window against 228 at lock (``signoff sim signoff/kitwienfll.toml start`` and
+``lock`` at ss_cold on a copy of commit 3ec0ffa with that ring, the lock run stopped at 35 us). The
+error amplifier's tail is a narrow copy of the bias input, which carries an eighth of its current
+while EN is low, and its output carries 0.49 pF, so the base comes up slowly, and the cause of the
+ring standing still has not been found. Two earlier attempts failed for other reasons: a trip-point
+replica of a starved stage sat at 0.52 to 0.57 V at every corner, while the rsil-scaled current that
+the old ring needed spread 1.41 times between ss and ff devices (the mismatched starver ratios
+above), and a base of the supply less an NMOS diode's drop copied through matched-density followers
+drifted with the ratio of rhigh to rsil (about 5400 ppm/K), so the ring ran 13 to 19 % fast at ff_hot
+and 6 to 20 % slow at ss_cold.

@@ -351,8 +351,11 @@ that has not been made yet is marked so.
        never showed the zero-current start and held the buffer's output with an ideal source.
      - start row unmeasured
      - The buffer's output now drives the integrator as in the circuit; ready follows the rail trip
-       by about 2 us. The 1 ms ramp still runs the ring from the trip (pending: start).
-     - ``benches/start.sp``.
+       by about 2 us. Every bias output is judged, the zero-current case must show every output
+       below a tenth of its reference, and the short cases take 683 CPU-seconds at tt. The 1 ms ramp
+       still runs the ring about 300 us from the trip, so it runs under ``make start-ramp`` and the
+       row has no figure in CI (pending: start).
+     - ``benches/start.sp``, ``benches/start_ramp.sp``, ``tests/test_start_post.py``.
    * - 48
      - CI took 101 minutes, and the combiner took 42 % of a whole-circuit run's device evaluations.
      - the next landings fail CI
@@ -381,9 +384,10 @@ that has not been made yet is marked so.
    * - 52
      - ready rose 6.5 to 6.9 us after EN, and lock then came 31 to 35 us after EN.
      - CI windows
-     - ready about 2 us after the rail trip (1.7 to 2.0 us at the three corners). Lock still comes
-       37 to 56 us after EN, because the bridge's own start kicks the ring 17 to 24 % fast after the
-       release (pending: start_kick).
+     - ready about 2 us after the rail trip (1.7 to 2.0 us at the three corners), and the preset
+       held until the second notch transfer after ready. Lock still comes 38 to 57 us after EN,
+       because the ring at the preset sits 5 to 15 % from 4 f0 and the loop slews past it by about
+       as much again (pending: start_kick).
      - ``benches/bias_dc.sp`` (ready_us); the lock bench at every corner (lock_us).
    * - 53
      - The CI budget reached about 850 CPU-minutes, 106 minutes on 8 cores.
