@@ -24,79 +24,80 @@ trim the specification asks for ±0.5 C from -40 to 125 C.
 
 ## Results
 
-The whole sensor locks from enable at every corner, with the counter under d_cosim. Since commit
-d05a19d the integrator is active: a class-AB amplifier holds VC1 at rep, the replica of the buffer's
-mirror diode, with the 80 pF from VC1 to its output, and the notch samples that output.
+The whole sensor locks from enable at every corner, with the counter under d_cosim. The integrator is
+active: a class-AB amplifier holds VC1 at rep, the replica of the buffer's mirror diode, with the
+80 pF from VC1 to its output, and the notch samples that output. Its preset holds until the second
+notch transfer after ready. The buffer's boosters have current-source loads and a tail that does not
+follow the rail.
 
 | Corner | Lock, us after EN | Ring over 4 f0 | Code ratio | Legs after CH1, degrees | VC1, V | Supply, uW | CPU-s a simulated us |
 |---|---|---|---|---|---|---|---|
-| tt | 48.06 | 0.99581 | 0.99552 | 50.2, 90.1, 129.8 | 0.703 | 28.33 | 39.5 |
-| ss_cold | 37.31 | 0.99562 | 0.99754 | 50.2, 90.1, 129.9 | 0.541 | 21.80 | 61.5 |
-| ff_hot | 55.58 | 0.99569 | 0.99574 | 50.2, 90.0, 129.6 | 0.848 | 48.91 | 25.6 |
+| tt | 50.84 | 0.99702 | 0.99602 | 50.2, 90.1, 129.8 | 0.703 | 29.07 | 42.6 |
+| ss_cold | 37.87 | 0.99691 | 0.99453 | 50.3, 90.1, 129.9 | 0.541 | 22.43 | 67.3 |
+| ff_hot | 56.74 | 0.99616 | 0.99488 | 50.2, 90.0, 129.6 | 0.847 | 50.57 | 28.2 |
 
-These come from `signoff sim signoff/kitwienfll.toml lock --corner CORNER --samples 0` on the
-circuit of commit d05a19d on 2026-12-21, each with five to seven other runs on the machine (runs of
-100, 68 and 133 us; the code ratio is the last full window's count against 36 f0 times the window).
-The bridge's own start kicks the ring 17 to 24 % fast after the preset releases, so lock now comes
-37 to 56 us after EN instead of the plan's 30 (pending: start_kick). The 300 us run of `make lock`
-has not run on this circuit.
+These come from the lock bench in the CI run of commit cec3363 on a fresh clone (.ci/run, started
+14:04 UTC on 2026-12-21), the same figures as `signoff sim signoff/kitwienfll.toml lock --corner
+CORNER --samples 0` at commit 3ec0ffa, which has the same circuit (runs of 100, 68 and 133 us; the
+code ratio is the last full window's count against 36 f0 times the window). Lock still comes 38 to
+57 us after EN instead of the plan's 30: the ring at the preset sits 5 to 15 % from 4 f0 and the loop
+slews past it by about as much again (pending: start_kick). The 300 us run of `make lock` has not
+run on this circuit.
 
 The supply row is not met yet. The supply bench in CI finds the open-loop detector's zero at each
 supply end and prints it (openloop_delta_c), and prints no locked frequency, because the closed loop
-from that zero does not settle within a CI run (pending: supply). The detector bench at tt moves the
-zero -0.40 C between 1.08 and 1.32 V, of which the buffer-loaded bridge centre is +768 ppm of the
-+1220 ppm, with VC1 held by the real amplifier 4.1 to 4.2 mV below rep and a crossover of 14.6 and
-17.3 kHz at 1.08 and 1.32 V (`signoff sim` of the detector bench at tt on the circuit of commit
-d05a19d). The bias cell's outputs now hold within 0.42 to 0.71 % over the rail at the three corners
-and the crossed ones, against 7 to 12 % before (bias_dc, helper runs on the cell of commit 483cc72).
+from that zero does not settle within a CI run (pending: supply). The open-loop zero moves -0.243,
+-0.329 and -0.101 C between 1.08 and 1.32 V at tt, ss_cold and ff_hot, and the eight mismatch samples
+of the detector bench at tt move -0.23 to -0.67 C (CI run of commit cec3363), against -0.40, -0.61,
+-0.17 and -0.33 to -0.86 C before the boosters' rework. The buffer-loaded bridge centre moves +332,
++628 and +214 ppm over the rail at the three corners, against +739, +1640 and +319 before
+(`signoff sim signoff/kitwienfll.toml loaded_centre --corner tt,ss_cold,ff_hot --samples 0` at commit
+7d3116b). The bias cell's outputs hold within 0.42 to 0.71 % over the rail at the three corners and
+the crossed ones (bias_dc, helper runs on the cell of commit 483cc72).
 
-boost_pm and resolution hold on the new bias: 88.0 to 88.4 degrees and 2.93 to 3.31 mK
-(`signoff sim signoff/kitwienfll.toml boost noise --corner tt,ss_cold,ff_hot --samples 0` on the
-circuit of commit d05a19d). The integrator amplifier's loop has 73.6 degrees of margin at tt
-(integrator bench), held by a goal of 55 degrees.
+boost_pm and resolution hold with the new boosters: 76.4 to 77.6 degrees and 3.07 to 3.53 mK (CI run
+of commit cec3363), against 88 degrees and 2.93 to 3.31 mK before. The integrator amplifier's loop
+has 73.5 to 74.4 degrees of margin at the three corners (`make integrator-margin` in the same CI run).
+The start bench's short cases settle within 3.77, 3.80 and 3.88 us at tt, ss_cold and ff_hot; the
+1 ms ramp runs under `make start-ramp` (pending: start).
 
 Each CI bench's CPU, single-threaded, with eight runs sharing the machine, from the CI run of
-commit 01cc0c3 on a fresh clone in this session (.ci/run, started 09:07 UTC on 2026-12-21 with up to
-six other runs on the machine for its first 40 minutes):
+commit cec3363, which took 4806 s (80 minutes) of wall time and ended SIGNOFF OPEN:
 
 | Bench | CPU-minutes a run | Runs in CI |
 |---|---|---|
-| lock | 66.6 at tt (39.9 a simulated us), 70.7 at ss_cold (62.4), 57.9 at ff_hot (26.1) | 3 |
-| detector | 23.4 to 25.4 (samples 1 to 7) | 8 (mismatch samples at tt) |
-| supply, open loop only | 21.2 to 21.5 | 3 |
-| start | still running after 30 minutes when this was written; past its 45-minute limit at commit f051c08 (pending: start) | 3 |
-| noise, boost, integrator | under 2 | 3 each |
-
-The lock runs of that CI run gave the figures of the table above to the last digit. The run had not
-ended when this was written (its start runs were still going), so its wall time is not known; the
-CI run before it (commit f051c08) took 101 minutes.
+| lock | 71.0 at tt (42.6 a simulated us), 76.3 at ss_cold (67.3), 62.6 at ff_hot (28.2) | 3 |
+| detector | 25.2 to 27.4 (samples 1 to 8) | 8 (mismatch samples at tt) |
+| supply, open loop only | 24.1 to 24.9 | 3 |
+| start, short cases | 10.1 at tt, 14.6 at ss_cold, 7.1 at ff_hot | 3 |
+| integrator (make integrator-margin), noise, boost | under 2 | 3 each |
 
 <!-- results:begin -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Open because |
 |---|---|---|---|---|---|---|---|---|
-| code_tt | at least 0.99, at most 1.01 | 0.99901 |  | tt | 0.99901 | 0.99901 | met on the schematic |  |
-| code | at least 0.99, at most 1.01 | 0.99551 |  | ff_hot | 0.99551 | 0.99901 | met on the schematic |  |
-| lock_ratio | at least 0.99, at most 1.01 | 0.9942 |  | ff_hot | 0.9942 | 0.99865 | met on the schematic |  |
-| lock_time | at most 250 | 63.01 | us | ff_hot | 33.44 | 63.01 | met on the schematic |  |
-| supply | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | the open-loop search moves the lock -0.275 C at tt and 1.36 C at ff_hot between 1.08 and 1.32 V (CI run at commit f051c08, with the undegenerated V-to-I pair in the ring; -0.38 and 2.27 C in the CI run at commit efd12b7 with the degenerated one); at ss_cold that run stopped on a NaN iterate at a falling tap 8 edge, 5.7 us into the third secant run at 1.08 V of the open-loop detector deck (VC1 at 0.570 V, taps at 1.572 MHz), the mechanism of the design review's fault 21, and the device whose iterate diverged has not been found; -0.99 C at ss_cold in a signoff sim run at commit 1970f60; the ring's frequency at a fixed steering still moves with the supply, so VC1 - dio moves tens of millivolts at tt and ff_hot, which the buffer's 155 nS of output conductance at ff_hot turns into a shift of the lock; the supply design (booster gain held at 1.08 V, the chopper path copying the legs, a lower output conductance) is not done yet |
-| supply_mismatch | at least -0.25, at most 0.25 | -0.5642 | C | tt sample 4 | -0.5642 | 0.1391 | missed on the schematic | the eight samples at tt move -0.40, -0.39, -0.17, -0.56, -0.21, +0.01, -0.40 and +0.14 C between supply ends against 0.25 C (CI run at commit f051c08, with the undegenerated V-to-I pair; every sample ran); the supply design is not done yet |
-| boost_pm | at least 55 | 87.818 | deg | ff_hot | 87.818 | 88.566 | met on the schematic |  |
+| code_tt | at least 0.99, at most 1.01 | 0.99602 |  | tt | 0.99602 | 0.99602 | met on the schematic |  |
+| code | at least 0.99, at most 1.01 | 0.99453 |  | ss_cold | 0.99453 | 0.99602 | met on the schematic |  |
+| lock_ratio | at least 0.99, at most 1.01 | 0.99616 |  | ff_hot | 0.99616 | 0.99702 | met on the schematic |  |
+| lock_time | at most 250 | 56.74 | us | ff_hot | 37.87 | 56.74 | met on the schematic |  |
+| supply | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | the supply bench in CI prints only the open-loop detector's zero at each supply end: openloop_delta_c -0.243 C at tt, -0.329 C at ss_cold and -0.101 C at ff_hot (the CI run of commit cec3363 on a fresh clone, 24 to 25 CPU-minutes each; -0.40, -0.61 and -0.17 C at commit 01cc0c3, before the boosters' rework), because the closed loop from that zero does not settle within a CI run's budget: started from .ic, the bridge's own start kicked VC2 about 30 mV and the ring to +24 % at tt, and a 30 us end gave a fitted time constant of 29.6 us, longer than its record (signoff sim of the supply bench at tt, commit d05a19d); the closed loop runs under make supply-loop, 60 us an end, and has not run to the end; the buffer-loaded centre still moves +332 ppm at tt (pending: loaded_centre) and the supply terms are not measured one at a time |
+| supply_mismatch | at least -0.25, at most 0.25 | -0.6658 | C | tt sample 1 | -0.6658 | -0.2268 | missed on the schematic | the eight samples at tt move -0.666, -0.235, -0.407, -0.276, -0.349, -0.227, -0.350 and -0.230 C between supply ends, three of them within 0.25 C (the CI run of commit cec3363 on a fresh clone, 25 to 27 CPU-minutes each), against -0.33 to -0.86 C at commit 01cc0c3 before the boosters' rework; the buffer-loaded centre (pending: loaded_centre) and the supply terms are not done yet |
+| boost_pm | at least 55 | 76.442 | deg | tt | 76.442 | 77.579 | met on the schematic |  |
 | fll_pm | at least 60 |  | deg |  |  |  | not measured | not built: the loop bench that feeds block gains into the linearised model does not exist yet |
 | model_agree | at most 0.2 |  | % |  |  |  | not measured | not built: the real-number SystemVerilog model and its bench do not exist yet |
-| resolution | at most 10 | 3.2164 | mK | ss_cold temp=27 | 2.9946 | 3.2164 | met on the schematic |  |
-| resolution_stretch | at most 3 | 3.2164 | mK | ss_cold temp=27 | 2.9946 | 3.2164 | missed on the schematic (stretch) |  |
+| resolution | at most 10 | 3.5327 | mK | ss_cold temp=27 | 3.0699 | 3.5327 | met on the schematic |  |
+| resolution_stretch | at most 3 | 3.5327 | mK | ss_cold temp=27 | 3.0699 | 3.5327 | missed on the schematic (stretch) |  |
 | inaccuracy | at most 0.5 |  | C |  |  |  | not measured | not built: the trim bench and the model it runs do not exist yet |
 | inaccuracy_stretch | at most 0.2 |  | C |  |  |  | not measured (stretch) |  |
 | power | at most 40 |  | uW |  |  |  | not measured | the counter is not routed yet, so the lock bench prints the transistors' supply power (supply_uw) but no power_uw with the routed counter's share |
-| start | at most 50 |  | us |  |  |  | not measured | the 1 ms ramp with enable tied high leaves the ring 12.5 to 37.5 % slow at 95 % of the rail (helper hand runs at tt, ff_hot and ss_cold of a bench variant that held the ring until 944 us): with the loop open, VC2 on its hold capacitors to vdd follows the rail while vmid rises about 0.9 V a volt (0.65 V a volt at ss_cold, where the preset switch is nearly off at the 0.91 V trip), and the bias core's current rises 15 % with the rail; in the CI run at commit f051c08, with the undegenerated V-to-I pair, all three start runs ran past the bench's 45-minute limit, and their cost with the new pair has not been measured |
+| start | at most 50 |  | us |  |  |  | not measured | the row's figure (settle_us) needs the 1 ms ramp, whose ring runs about 300 us from the rail trip (about 82 CPU-minutes at tt, a helper's estimate from a run stopped at 725 us), so that case has its own bench under make start-ramp, which has not run to its end; the start bench in CI runs the enable step, the zero-current start, the 10 us ramp and the 1.03 V rail and prints their worst as short_settle_us: 3.77 us at tt, 3.80 at ss_cold and 3.88 at ff_hot (the CI run of commit cec3363 on a fresh clone, 606, 875 and 428 CPU-seconds); its notch is parked, so the integrator's preset holds throughout and the bench does not show the release; its settled-supply operating point converged only by ngspice's transient fallback (signoff's note in that run); a ready that waits for the rail to stop rising is not built |
 | logic_bench | at most 0 |  |  |  |  |  | not measured | not built: the self-checking bench around the model does not exist yet |
 | logic_reset | at most 0 |  |  |  |  |  | not measured | not built: the Icarus reset test does not exist yet |
 | flow_setup | at least 0 |  | ns |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 | flow_hold | at least 0 |  | ns |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 | flow_violations | at most 0 |  |  |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 
-Table of the `signoff run` that ended on 2026-12-21 02:49 UTC at commit f051c08, copied by scripts/results_table.py with each open row's reason from signoff/pending.
-That run was part of .ci/run on a fresh clone, which took 6063 s (101 minutes) of wall time on 8 cores.
+Table of the `signoff run` that ended on 2026-12-21 15:23 UTC at commit cec3363, copied by scripts/results_table.py with each open row's reason from signoff/pending.
+That run was part of .ci/run on a fresh clone, which took 4806 s (80 minutes) of wall time on 8 cores.
 <!-- results:end -->
 
 ## Use
@@ -119,8 +120,13 @@ shortest bench at the crossed corners of benches/crossed.toml (ss devices with w
 ff devices with bcs passives at -40 C, each at both supply ends) and writes the table below.
 `make noise TEMP=27` prints the resolution estimate,
 which is an estimate from .noise with the choppers static. `make counter` synthesises the counter
-with Yosys; routing it through the stock OpenROAD flow is not built yet. `make check` builds
-everything, runs the tests and then `signoff run` on each configuration in signoff/.
+with Yosys; routing it through the stock OpenROAD flow is not built yet. `make start-ramp` runs the
+start row's 1 ms supply ramp, whose ring runs about 300 us from the rail trip, outside CI.
+`make integrator-margin` runs the integrator bench at tt, ss_cold and ff_hot and fails below 55
+degrees of margin; it stands in for the margin's goal, which `signoff run` cannot measure because it
+runs only the benches that a specification row uses (signoff/pending). `make check` builds
+everything, runs the tests, the integrator margin and then `signoff run` on each configuration in
+signoff/.
 
 `signoff` is the project's sign-off command, installed on the machine. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
