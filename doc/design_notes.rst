@@ -628,3 +628,19 @@ the old ring needed spread 1.41 times between ss and ff devices (the mismatched 
 above), and a base of the supply less an NMOS diode's drop copied through matched-density followers
 drifted with the ratio of rhigh to rsil (about 5400 ppm/K), so the ring ran 13 to 19 % fast at ff_hot
 and 6 to 20 % slow at ss_cold.
+
+Preset short at ss_cold
+-----------------------
+
+With the preset on, the 80 pF is shorted by a 0.3 um NMOS and a 0.6 um PMOS, whose gates see only
+about 0.53 V of drive at ss_cold 1.08 V with VC1 near 0.55 V. Meanwhile the notch's sampling switches
+run during the preset and tie the amplifier's output (vo) to vmid through the transfer switches, and
+at ss_cold vmid sits 30 to 60 mV above rep until about 7 us after EN. So vo settled 50 to 60 mV above
+VC1 during the preset, the 80 pF carried that difference into the release, and VC2 rose 40 to 60 mV
+above vmid in the first drive period after it, which put the ring 24 to 29 % fast (a 14 us copy of the
+lock deck at ss_cold that saves vo, vmid and rep, on the cells of commit 3ec0ffa). With 4 um
+two-finger preset switches vo follows VC1 within a few millivolts through the preset, and after the
+release VC2 sits 8 to 13 mV above vmid and the ring 11 to 14 % fast, against the 8 % of its balance
+(the same deck with that change). What is left there is VC2 standing 15 to 20 mV above the mean of vo
+once the notch runs, which the transfer switches' charge at ss_cold would explain, and at tt the loop's
+own slew past 4 f0 (+5 % at 20 us). The wider switches have not been run through the lock bench.
