@@ -70,7 +70,8 @@ commit cec3363, which took 4806 s (80 minutes) of wall time and ended SIGNOFF OP
 | detector | 25.2 to 27.4 (samples 1 to 8) | 8 (mismatch samples at tt) |
 | supply, open loop only | 24.1 to 24.9 | 3 |
 | start, short cases | 10.1 at tt, 14.6 at ss_cold, 7.1 at ff_hot | 3 |
-| integrator (make integrator-margin), noise, boost | under 2 | 3 each |
+| integrator (make integrator-margin) | about 1.5 (4.4 CPU-minutes for the three corners in a hand run of `make integrator-margin` at commit fcb96ad) | 3 |
+| noise, boost | not timed; neither prints its CPU | 3 each |
 
 <!-- results:begin -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Open because |
