@@ -539,8 +539,10 @@ Booster loop gain at the drive frequency
 
 The buffer-loaded centre moved +739, +1640 and +319 ppm from 1.08 to 1.32 V at tt, ss_cold and ff_hot
 (``benches/loaded_centre.sp``, which interpolates the phase zero because ``meas`` keeps seven digits).
-A helper's cut of the boosters moves it +332, +628 and +214 ppm, with the booster pole at ss_cold
-raised from 286 to 783 kHz and the loop gain at f_drv from about 6.5 to 10.9 there. The changes:
+A helper's cut of the boosters moves it +332, +628 and +214 ppm (``signoff sim
+signoff/kitwienfll.toml loaded_centre --corner tt,ss_cold,ff_hot --samples 0`` at commit 7d3116b),
+with the booster pole at ss_cold raised from 286 to 783 kHz and the loop gain at f_drv from about
+6.5 to 10.9 there (boost bench with its pole printed, helper runs). The changes:
 
 - The 1600 um rhigh load is gone: by the kit model it put about 75 fF on the booster output and
   held the pole near 290 kHz at ss_cold. The load is a copy of the bias current at about half the
@@ -553,8 +555,9 @@ raised from 286 to 783 kHz and the loop gain at f_drv from about 6.5 to 10.9 the
 - The pair's reference-side device is half width, so that its offset keeps the bridge-side level
   that the old unbalanced pair gave.
 
-The phase margin falls from 88 to 76 to 78 degrees and the noise estimate rises 5 to 7 % (3.07 to
-3.53 mK); the buffer draws 0.6 uA more at tt (14.81 uA). The boosters' own saturation margin halves,
+The phase margin falls from 88 to 76.4 to 77.6 degrees and the noise estimate rises 5 to 7 % (3.07
+to 3.53 mK), both in the CI run of commit cec3363; the buffer draws 0.6 uA more at tt (14.81 uA,
+cb_dc in a helper run). The boosters' own saturation margin halves,
 to 21.6 mV at ff_hot. What is left at ss_cold is mostly not the booster: the input impedance still
 falls about 9 % over the rail, of which about 4 % is the booster, 2.5 % the cascodes' own
 transconductance as their drains on dio rise 0.24 V, 1.8 % CH1's on-resistance (its gate on the
