@@ -646,4 +646,8 @@ two-finger preset switches vo follows VC1 within a few millivolts through the pr
 release VC2 sits 8 to 13 mV above vmid and the ring 11 to 14 % fast, against the 8 % of its balance
 (the same deck with that change). What is left there is VC2 standing 15 to 20 mV above the mean of vo
 once the notch runs, which the transfer switches' charge at ss_cold would explain, and at tt the loop's
-own slew past 4 f0 (+5 % at 20 us). The wider switches have not been run through the lock bench.
+own slew past 4 f0 (+5 % at 20 us). The wider switches are not in the circuit yet: a lock run with
+them at ss_cold counted 223 and 237 clk9 edges in the first two 16 us windows against 245 and 256
+without them (228 at 4 f0), and at tt 271 and 289 against 271 and 290 (``signoff sim
+signoff/kitwienfll.toml lock`` at each corner on a copy of commit 3ec0ffa with that change; the runs
+had not finished when this was written, so no lock time or ratio is known).
