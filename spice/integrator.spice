@@ -12,11 +12,14 @@ xcore vdd vss en armed ib rep vmid vc1 vc1 vo vc2 q0 q1 integrator_core
 .subckt integrator_release vdd vss en ready q0 q1 armed
 xhold en ready hold vdd vss integrator_nand2
 xq1b q1 q1b vdd vss integrator_inv
+* minimum switches, since each moves only 58 fF once a drive period
 xchg ns q1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * two pmos in series on the transfer, because an nmos would stop near vdd - vth at ss_cold 1.08 v
 xsh1 ns q0 nx vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsh2 nx q1b armed vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* clear while en or ready is low; minimum, since the pump is stopped with the ring then
 xclr armed hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 58 fF and 98 fF, a ratio of 0.6 that passes half the supply on the second transfer
 xcs ns vss cap_cmim w=6.2u l=6.2u
 xca armed vss cap_cmim w=8.1u l=8.1u
 .ends integrator_release
