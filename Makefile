@@ -7,7 +7,7 @@ comma := ,
 IVERILOG ?= iverilog
 YOSYS ?= yosys
 
-.PHONY: all cosim counter lock supply-loop start-ramp crossed noise integrator-margin test check clean
+.PHONY: all cosim counter lock supply-loop start-ramp crossed crossings noise integrator-margin test check clean
 
 all: cosim counter
 
@@ -43,6 +43,16 @@ crossed:
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high \
 		--samples 0 --out build/crossed | tee build/crossed.log
 	python3 scripts/crossed_table.py build/crossed.log
+
+# the ring's reach at every crossing of supply and temperature with tt, ss and ff devices
+CROSSINGS := $(foreach p,tt ss ff,$(foreach t,cold hot,$(p)_$(t)_low $(p)_$(t)_high))
+JOBS ?= 4
+crossings:
+	rm -rf build/crossings && mkdir -p build/crossings
+	printf '%s\n' $(CROSSINGS) | xargs -P $(JOBS) -I{} sh -c 'signoff sim benches/crossings.toml ring_reach \
+		--corner {} --samples 0 --out build/crossings/{} > build/crossings/{}.log 2>&1'; \
+	ran=$$?; cat $(foreach c,$(CROSSINGS),build/crossings/$(c).log) > build/crossings.log; \
+	python3 scripts/reach_table.py build/crossings.log && test $$ran -eq 0
 
 # stands in for the margin's [[goal]], whose bench signoff run leaves out (signoff/pending)
 MARGIN_CORNERS := tt ss_cold ff_hot
