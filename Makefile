@@ -7,7 +7,7 @@ comma := ,
 IVERILOG ?= iverilog
 YOSYS ?= yosys
 
-.PHONY: all cosim counter lock supply-loop start-ramp crossed crossings noise integrator-margin test check clean
+.PHONY: all cosim counter lock supply-loop start-ramp crossed crossings crossings-lock noise integrator-margin test check clean
 
 all: cosim counter
 
@@ -53,6 +53,12 @@ crossings:
 		--corner {} --samples 0 --out build/crossings/{} > build/crossings/{}.log 2>&1'; \
 	ran=$$?; cat $(foreach c,$(CROSSINGS),build/crossings/$(c).log) > build/crossings.log; \
 	python3 scripts/reach_table.py build/crossings.log && test $$ran -eq 0
+
+# the whole sensor from enable at one crossing, CROSSING=tt_cold_high for example
+CROSSING ?= tt_cold_high
+crossings-lock: cosim
+	LOCK_RUN=crossing signoff sim benches/crossings.toml lock --corner $(CROSSING) --samples 0 \
+		--out build/crossings-lock/$(CROSSING)
 
 # stands in for the margin's [[goal]], whose bench signoff run leaves out (signoff/pending)
 MARGIN_CORNERS := tt ss_cold ff_hot

@@ -1,4 +1,4 @@
-cb buffer-loaded bridge centre at both supply ends
+cb buffer-loaded bridge centre at both supply ends, and its pull from the bridge's own
 .include ../spice/bias.spice
 .include ../spice/cb.spice
 .include ../spice/bridge.spice
@@ -29,16 +29,23 @@ vib ibcb ib 0
 evc1 vc1 0 rep 0 1
 xcb vdd 0 bpi bni vdd 0 vdd 0 ib vc1 rep cb
 
+* a second bridge alone, each half's legs driven in phase into a virtual ground
+xalone ap ap ap an an an op on 0 bridge
+vop op 0 0
+von on 0 0
+
 * the bridge's middle nodes reach dc only through the buffer's inputs
 .nodeset v(bpi)=0.2 v(bni)=0.2
 
 .control
-save i(vmp) i(vmn)
+save i(vmp) i(vmn) i(vop) i(von)
 
 * the corner's own supply, then both ends
 ac lin 801 50k 800k
 let phase = cph(i(vmp) - i(vmn))
 wrdata centre_corner.txt phase
+let phase = cph(i(vop) - i(von))
+wrdata centre_alone.txt phase
 alterparam vsup = {vlow}
 reset
 ac lin 801 50k 800k

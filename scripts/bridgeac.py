@@ -1,5 +1,5 @@
-"""The bridge's centre from its buffer-loaded AC run, driven through 150 ohm legs, choppers static,
-the buffer biased by the bias cell."""
+"""The bridge's centre: its own, each half's legs driven in phase into a virtual ground, or loaded by the
+buffer, driven through 150 ohm legs with the choppers static and the buffer biased by the bias cell."""
 
 import numpy as np
 
@@ -47,3 +47,20 @@ def centres(env, folder, vdd, temps, name="centre", vc1=VC1):
         table = np.loadtxt(folder / f"{name}_{index}.txt")
         result.append(measure.phase_zero(table[:, 0], table[:, 1]))
     return result
+
+
+def alone(env, folder, temp, name="alone"):
+    """The bridge's own centre at one temperature: the phase zero of its output current with each half's
+    legs driven in phase into a virtual ground."""
+    body = "\n".join([
+        name, f".include {env['header']}", f".include {env['netlist']}",
+        "vap ap 0 dc 0 ac 1",
+        "van an 0 dc 0 ac -1",
+        "xbr ap ap ap an an an bp bn 0 bridge",
+        "vmp bp 0 0",
+        "vmn bn 0 0",
+        ".control", "set num_threads=1", f"option temp={temp}", "ac lin 801 50k 800k",
+        "let phase = cph(i(vmp) - i(vmn))", f"wrdata {name}.txt phase", ".endc", ".end"]) + "\n"
+    spicerun.run(folder, name, body)
+    table = np.loadtxt(folder / f"{name}.txt")
+    return measure.phase_zero(table[:, 0], table[:, 1])

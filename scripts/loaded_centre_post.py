@@ -1,5 +1,6 @@
 """Post of the loaded_centre bench: the buffer-loaded bridge centre at the corner's supply and at
-both ends, and its change between the ends in ppm."""
+both ends, its change between the ends in ppm, and at the corner's supply its pull from the centre of
+the bridge alone in ppm."""
 
 import os
 import sys
@@ -12,6 +13,7 @@ import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 SUPPLIES = ("corner", "low", "high")
+TABLES = SUPPLIES + ("alone",)
 
 
 def centre(path):
@@ -26,10 +28,11 @@ def centre(path):
 
 
 def main(folder):
-    found = {supply: centre(Path(folder) / f"centre_{supply}.txt") for supply in SUPPLIES}
-    for supply, hertz in found.items():
-        print(f"f_{supply}_khz = {hertz * 1e-3:.4f}")
+    found = {name: centre(Path(folder) / f"centre_{name}.txt") for name in TABLES}
+    for name, hertz in found.items():
+        print(f"f_{name}_khz = {hertz * 1e-3:.4f}")
     print(f"shift_ppm = {(found['high'] / found['low'] - 1) * 1e6:.1f}")
+    print(f"pull_ppm = {(found['corner'] / found['alone'] - 1) * 1e6:.1f}")
 
 
 if __name__ == "__main__":

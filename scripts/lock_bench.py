@@ -1,9 +1,10 @@
 """Whole sensor from enable with the counter under d_cosim: lock time, locked ratio against four
-times the bridge centre at the corner, the counter's code over the last full window, the legs'
+times the bridge's own centre at the corner (into a virtual ground), the counter's code over the last full window, the legs'
 phases after CH1 and the supply power.
 
 In CI the run ends one full window after lock, with the window set at each corner to hold at least
-230 clk9 counts. With LOCK_RUN=full (make lock) it runs the specification's 300 us."""
+230 clk9 counts. With LOCK_RUN=full (make lock) it runs the specification's 300 us, and with LOCK_RUN=crossing (make
+crossings-lock) 120 us at any corner."""
 
 import os
 import resource
@@ -45,13 +46,17 @@ CI_RUNS = {
     "ff_hot": Run(2.05e-6, 2e-6, 5, 133e-6, 97),
 }
 FULL_RUN = Run(4.05e-6, 4e-6, 4, 300e-6, 600)
+# make crossings-lock: 32 us windows to 120 us, for a lock within about 85 us of enable
+CROSSING_RUN = Run(2.05e-6, 1e-6, 5, 120e-6, 240)
 
 
 def chosen_run(corner, mode):
     if mode == "full":
         return FULL_RUN
+    if mode == "crossing":
+        return CROSSING_RUN
     if mode:
-        raise measure.MeasureError(f"LOCK_RUN={mode!r}: only 'full' or unset")
+        raise measure.MeasureError(f"LOCK_RUN={mode!r}: only 'full', 'crossing' or unset")
     if corner not in CI_RUNS:
         raise measure.MeasureError(f"no window is set for corner {corner!r}")
     return CI_RUNS[corner]
@@ -139,7 +144,7 @@ def main():
     env = spicerun.environment()
     folder, vdd = env["folder"], env["vdd"]
     run = chosen_run(env["corner"], os.environ.get("LOCK_RUN", ""))
-    f0 = bridgeac.centres(env, folder, vdd, (env["temp"],))[0]
+    f0 = bridgeac.alone(env, folder, env["temp"])
     if not COSIM.is_file():
         raise measure.MeasureError(f"{COSIM} is not built; run make cosim")
     link = folder / "counter.vvp"

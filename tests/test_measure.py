@@ -233,6 +233,14 @@ def test_full_run_is_300_us():
     assert lock_bench.chosen_run("tt", "full").stop_s == pytest.approx(300e-6)
 
 
+def test_crossing_run_holds_two_windows_at_any_corner():
+    run = lock_bench.chosen_run("ff_cold_high", "crossing")
+    window_s = (1 << run.tconv) * run.ref_period_s
+    assert run.stop_s >= run.enable_s + 3 * window_s
+    # the slowest crossing's clk9, about 9 x 0.6 MHz
+    assert window_s * 5.4e6 >= 150
+
+
 def test_unknown_corner_or_mode_fails():
     with pytest.raises(measure.MeasureError):
         lock_bench.chosen_run("nokit_corner", "")
