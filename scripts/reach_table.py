@@ -1,5 +1,5 @@
 """Judges the ring's reach at every crossing from the saved output of `make crossings`: the ring fully
-steered down (VC2 - vmid = -0.3 V) must run below 0.90 of four times the bridge's own centre, fully steered
+steered down (VC2 - vmid = -0.3 V) must keep running below 0.90 of four times the bridge's own centre, fully steered
 up above 1.10, and at the pair's balance within 0.90 to 1.10. Prints a table and exits 1 on a miss."""
 
 import re
@@ -47,7 +47,9 @@ def parse(text):
 def misses(values):
     """What the ring misses at one crossing, in words; empty when it holds."""
     out = []
-    if not values["reach_lo"] < LOW_MAX:
+    if not values["reach_lo"] > 0:
+        out.append("the ring stops when steered down")
+    elif not values["reach_lo"] < LOW_MAX:
         out.append(f"steered down {values['reach_lo']:.3f}, not below {LOW_MAX}")
     if not values["reach_hi"] > HIGH_MIN:
         out.append(f"steered up {values['reach_hi']:.3f}, not above {HIGH_MIN}")

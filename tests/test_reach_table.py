@@ -79,3 +79,8 @@ def test_main_exit(tmp_path, capsys):
     bad.write_text(log(ss_hot_low=line("ss_hot_low", high=1.05)))
     assert reach_table.main(bad) == 1
     assert "missed at ss_hot_low" in capsys.readouterr().out
+
+
+def test_a_stopped_ring_misses():
+    found = reach_table.misses({"reach_lo": 0.0, "reach_hi": 1.2, "reach_bal": 1.0})
+    assert found == ["the ring stops when steered down"]
