@@ -651,3 +651,63 @@ them at ss_cold counted 223 and 237 clk9 edges in the first two 16 us windows ag
 without them (228 at 4 f0), and at tt 271 and 289 against 271 and 290 (``signoff sim
 signoff/kitwienfll.toml lock`` at each corner on a copy of commit 3ec0ffa with that change; the runs
 had not finished when this was written, so no lock time or ratio is known).
+
+Ring reach at every crossing
+----------------------------
+
+At -40 C with tt devices at 1.32 V and with ff devices and the ff corner's wcs passives at either
+supply, the fully steered ring stayed below four times the bridge's own centre: 0.983, 0.881 and
+0.730 of 4 f0 at tt_cold_high, ff_cold_low and ff_cold_high, and at ff_hot the ring stopped when
+steered down (``make crossings`` at commit f30841c, which runs ``benches/ring_reach.sp`` at the
+twelve crossings of benches/crossings.toml). The bridge is fastest at -40 C, while the base current
+(a short-channel diode against a long device across about 55 mV of rsil) fell with fast devices and
+at cold, at a fixed current the starved ring slowed as the rail rose, and the pair, whose tail was
+a copy of the bias input, steered only 34 to 49 % above the balance there.
+
+Three attempts:
+
+- A base from rsil across a replica of the ring's own switching swing (a helper's runs, not in the
+  repository). With the starvers on matched 0.5 um fingers the base the ring needs follows the
+  supply: over the twelve crossings the supply over the needed base spread 1.14 times, while a
+  trip-point replica or a Vgsn + Vsgp replica spread 1.65 to 2.37 times. A ring starved on its
+  pull-up side only, with an eight-switch stack as the replica, tracked within 2 %, but needed about
+  0.7 V on about 96 mm of rsil, which leaves no headroom at ss_cold and 1.08 V, and its amplifier
+  was unstable in each of its tries. Not taken.
+- A ninth of the supply forced onto rsil by an error amplifier, with the starvers and bias diodes on
+  0.5 um fingers (a helper's cut). Its balance sat at 0.92 to 1.07 of 4 f0 at the four crossings it
+  ran, but the pair's tail was still a copy of the bias input, which spreads four times over the
+  crossings against the base, so at ff_hot the ring stopped when steered down and at -40 C it
+  steered only about 17 % either way. Not taken as it was.
+- In the circuit: the same base, with the pair's tail a fixed share of it. A second follower beside
+  the bias line's on the same rsil takes a third of its current, and a 2:1 PMOS mirror and a 1:2
+  NMOS copy make the tail half the line's base, so the pair steers the ring about half its base
+  either way at every corner and cannot stop it.
+
+On the circuit of commit 0e60772 the fully steered ring passes 4 f0 at all twelve crossings with
+margin both ways: steered down it runs at 0.41 to 0.77 of 4 f0, steered up at 1.39 to 1.60. Its
+balance lies at 0.899 to 1.157 of 4 f0, outside 0.90 to 1.10 at tt_cold_low (1.110), ss_cold_high
+(1.157), ss_hot_low (1.107) and ff_hot_high (0.899): against the bridge the ring runs fast with ss
+devices (1.06 to 1.16) and slow with ff devices at 125 C (0.90 and 0.92). ``make crossings`` prints the
+table and fails on those four. At tt the ring draws 3.04 uA at its balance, 1.072 MHz, with 6.27 a
+volt of gain about it, and moves -3.9 % over the rail at a fixed steering, against 16.7 % before
+(``signoff sim signoff/kitwienfll.toml ring_range --corner tt --samples 0``); at ss_cold the start
+bench's short cases settle within 4.31 us (``start --corner ss_cold``), so this base starts there.
+
+The rhigh divider is slow to settle: its 21 Mohm and the strips' own capacitance make a distributed
+line, and in the lock deck at ff_cold_low its tap stood at 0.101 V when ready rose, 3 us after EN,
+and at 0.116 V 6 us after EN, against 0.120 V. The ring runs 17 % slow at tt in the first
+microseconds after ready for the same reason, before the preset's balance takes over.
+
+The lock run at ff_cold_low (``make crossings-lock CROSSING=ff_cold_low``) stopped at 5.05 us with
+'timestep too small' and no node named, as ready began to rise. The same deck run by hand stopped
+at the same time; with the co-simulated counter removed, or with a 10 ns step limit in place of
+20 ns, it ran past that instant, and so did the same deck with the ring before this change (runs to 5.3 us). No
+node or device has been found; it fits the NaN iterate of the note 'NaN iterates at divider edges',
+which depends on the step history at an edge.
+
+With the ring reaching 4 f0, the loop at -40 C still settles below the band, as at ss_cold, where the
+buffer's input impedance pulls the lock below the bridge's own centre: at tt_cold_high at about
+0.988 of 4 f0 with a wobble of about 0.08 % over 16 us, at ff_cold_high at 0.988 and still falling
+slowly at 120 us, and at ff_cold_low, in the hand run without the counter, at 0.989 (``make
+crossings-lock`` at each crossing on the circuit of commit 0e60772). The other nine crossings have
+not run closed loop.

@@ -314,9 +314,7 @@ that has not been made yet is marked so.
    * - 42
      - With ff devices, bcs passives and -40 C the fully steered ring reaches only 0.90 of 4 f0.
      - no reading at an allowed corner
-     - Base current from rsil across a replica of the ring's swing. One attempt (rsil across the
-       supply less a PMOS diode's drop) missed ss_cold by 13.5 % and moved 22 % over the rail, so the
-       ring keeps its second-cut base (pending: ring_range_crossed).
+     - Base from a ninth of the supply on rsil, with the pair's tail a share of it (case 54).
      - ``make crossed`` (benches/crossed.toml), ring_range at the crossed corners.
    * - 43
      - With ss devices, wcs passives and 125 C the lock sits 98 mV past vmid and the crossover falls
@@ -396,3 +394,9 @@ that has not been made yet is marked so.
        until it settles within a CI run; the lock runs still cost 26 to 62 CPU-seconds a simulated
        microsecond (pending: cpu).
      - each bench's CPU and CI's wall time in the README.
+   * - 54
+     - At -40 C the fully steered ring stayed below 4 f0 with tt devices at 1.32 V and with ff
+       devices.
+     - lock at allowed corners
+     - Base a ninth of the supply on rsil; pair tail half of it.
+     - ``make crossings``.

@@ -24,25 +24,30 @@ trim the specification asks for ±0.5 C from -40 to 125 C.
 
 ## Results
 
-The whole sensor locks from enable at every corner, with the counter under d_cosim. The integrator is
-active: a class-AB amplifier holds VC1 at rep, the replica of the buffer's mirror diode, with the
+With f0 taken from the bridge alone, the whole sensor locks from enable at tt and ff_hot, with the
+counter under d_cosim. At ss_cold it settles at 0.98726 of four times the bridge's own centre,
+outside lock_ratio's 1 %, because the current buffer's input impedance pulls the lock about 0.77 %
+below that centre (pending: lock_ratio, code, lock_time). The fully steered ring passes four times
+the bridge's own centre both ways at every crossing of supply and temperature (section Crossings),
+but at tt -40 C 1.32 V and with ff devices at -40 C the loop also settles 1.1 to 1.2 % below it, for
+the same reason as at ss_cold (pending: crossings_lock). The integrator is active: a class-AB amplifier holds VC1 at rep, the replica of the buffer's mirror diode, with the
 80 pF from VC1 to its output, and the notch samples that output. Its preset holds until the second
 notch transfer after ready. The buffer's boosters have current-source loads and a tail that does not
 follow the rail.
 
-| Corner | Lock, us after EN | Ring over 4 f0 | Code ratio | Legs after CH1, degrees | VC1, V | Supply, uW | CPU-s a simulated us |
+| Corner | Lock, us after EN (EN 2 us after the rail steps up from zero) | Ring over 4 f0 of the bridge alone | Code ratio | Legs after CH1, degrees | VC1, V | Supply, uW | CPU-s a simulated us |
 |---|---|---|---|---|---|---|---|
-| tt | 50.84 | 0.99702 | 0.99602 | 50.2, 90.1, 129.8 | 0.703 | 29.07 | 42.6 |
-| ss_cold | 37.87 | 0.99691 | 0.99453 | 50.3, 90.1, 129.9 | 0.541 | 22.43 | 67.3 |
-| ff_hot | 56.74 | 0.99616 | 0.99488 | 50.2, 90.0, 129.6 | 0.847 | 50.57 | 28.2 |
+| tt | 95.88 | 0.99243 | 0.99179 | 50.3, 90.1, 129.8 | 0.703 | 29.10 | 43.5 |
+| ss_cold | none, outside the band | 0.98726 | 0.98689 | 50.3, 90.2, 129.8 | 0.540 | 22.46 | 64.6 |
+| ff_hot | 63.93 | 0.99655 | 0.99548 | 50.3, 90.3, 130.1 | 0.846 | 50.66 | 28.4 |
 
-These come from the lock bench in the CI run of commit cec3363 on a fresh clone (.ci/run, started
-14:04 UTC on 2026-12-21), the same figures as `signoff sim signoff/kitwienfll.toml lock --corner
-CORNER --samples 0` at commit 3ec0ffa, which has the same circuit (runs of 100, 68 and 133 us; the
-code ratio is the last full window's count against 36 f0 times the window). Lock still comes 38 to
-57 us after EN instead of the plan's 30: the ring at the preset sits 5 to 15 % from 4 f0 and the loop
-slews past it by about as much again (pending: start_kick). The 300 us run of `make lock` has not
-run on this circuit.
+These come from `signoff sim signoff/kitwienfll.toml lock --corner CORNER --samples 0` on the
+circuit of commit 0e60772 (runs of 100, 68 and 133 us; the ring over 4 f0 is the mean over the
+counter's last full window, and the code ratio is that window's count against 36 f0 times the
+window). f0 is the centre of the bridge alone, its legs driven in phase into a virtual ground, from
+its AC run at the same corner. At tt the loop settles towards 0.9922 of 4 f0 with a time constant
+of about 10 us and stays inside the band only from 95.88 us; at ff_hot lock comes 63.93 us after EN
+(pending: start_kick). Lock from EN raised on a settled rail has not run on this circuit. The 300 us run of `make lock` has not run on this circuit.
 
 The supply row is not met yet. The supply bench in CI finds the open-loop detector's zero at each
 supply end and prints it (openloop_delta_c), and prints no locked frequency, because the closed loop
@@ -119,6 +124,13 @@ accepted when the fit's residual and the change of its final value over the last
 both below 20 ppm. It prints the open-loop zero beside it. `make crossed` runs each block's
 shortest bench at the crossed corners of benches/crossed.toml (ss devices with wcs passives at 125 C,
 ff devices with bcs passives at -40 C, each at both supply ends) and writes the table below.
+`make crossings` runs the ring's reach bench (benches/ring_reach.sp: the ring with its bias cell at
+the pair's balance and fully steered either way, against four times the bridge's own centre) at
+the twelve crossings of supply and temperature with tt, ss and ff devices and the passives of each
+one's corner (benches/crossings.toml), prints the table of the section below and fails where the
+ring steered down does not run below 0.90 of 4 f0, steered up above 1.10, or at its balance within
+0.90 to 1.10. `make crossings-lock CROSSING=tt_cold_high` runs the lock bench at one crossing for
+120 us.
 `make noise TEMP=27` prints the resolution estimate,
 which is an estimate from .noise with the choppers static. `make counter` synthesises the counter
 with Yosys; routing it through the stock OpenROAD flow is not built yet. `make start-ramp` runs the
@@ -133,40 +145,74 @@ signoff/.
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 signoff/pending with its reason.
 
+## Crossings
+
+The ring's reach at the twelve crossings of supply (1.08 and 1.32 V) and temperature (-40 and
+125 C) with tt, ss and ff devices, each with the passives of its own corner (typical for tt, bcs
+for ss, wcs for ff): the ring's frequency over four times the bridge's own centre at the pair's
+balance and with VC2 0.3 V below and above vmid.
+
+<!-- crossings: copied from the output of make crossings -->
+| Crossing | 4 f0, kHz | Balance | Steered down | Steered up | Miss |
+|---|---|---|---|---|---|
+| tt_cold_low | 1257.5 | 1.110 | 0.695 | 1.534 | balance 1.110, outside 0.9 to 1.1 |
+| tt_cold_high | 1257.5 | 1.094 | 0.677 | 1.538 | none |
+| tt_hot_low | 763.4 | 1.024 | 0.548 | 1.556 | none |
+| tt_hot_high | 763.4 | 0.980 | 0.532 | 1.483 | none |
+| ss_cold_low | 1597.3 | 1.064 | 0.733 | 1.393 | none |
+| ss_cold_high | 1597.3 | 1.157 | 0.772 | 1.548 | balance 1.157, outside 0.9 to 1.1 |
+| ss_hot_low | 969.7 | 1.107 | 0.656 | 1.601 | balance 1.107, outside 0.9 to 1.1 |
+| ss_hot_high | 969.7 | 1.061 | 0.627 | 1.544 | none |
+| ff_cold_low | 1017.0 | 1.060 | 0.592 | 1.560 | none |
+| ff_cold_high | 1017.0 | 1.018 | 0.569 | 1.502 | none |
+| ff_hot_low | 617.4 | 0.918 | 0.407 | 1.495 | none |
+| ff_hot_high | 617.4 | 0.899 | 0.416 | 1.436 | balance 0.899, outside 0.9 to 1.1 |
+
+reach: missed at tt_cold_low, ss_cold_high, ss_hot_low, ff_hot_high
+
+From `make crossings` on the circuit of commit 0e60772 (a worktree of commit 7cf3386 with that
+commit's spice/ring.spice), which fails on the four balance misses (pending: ring_range_crossed).
+The steered ring passes 4 f0 with margin both ways at every crossing. In the lock bench the loop
+settles at about 0.988 of 4 f0 at tt_cold_high and ff_cold_high (`make crossings-lock`), and in a
+hand run of the ff_cold_low deck without the counter at 0.989, because the lock bench at ff_cold_low
+stopped at 5.05 us with 'timestep too small' (design notes); the other nine crossings have not run
+closed loop (pending: crossings_lock).
+
 ## Crossed corners
 
-At the crossed corners the ring cannot reach four times the bridge centre: its balance frequency is
-1.022 and 0.852 MHz at ss_hot (1.08 and 1.32 V) against 0.614 MHz, and 1.056 and 0.881 MHz at ff_cold
-against about 1.58 MHz, with the pair steering only +-26 % and +-38 % (pending: ring_range_crossed).
-The buffer's PMOS cascodes sit 15 to 49 mV short of saturation at ss_hot and its mirror 13 to 28 mV
-at ff_cold (pending: cb_headroom). The bias cell holds its outputs within 0.70 % over the rail there,
-and the booster and integrator loops keep 87 and 70 degrees of margin or more.
+At the crossed corners the ring's balance sits at 1.112 and 1.066 of four times the bridge's own
+centre at ss_hot (1.08 and 1.32 V, 617.4 kHz) and at 1.051 and 1.009 at ff_cold (1597.3 kHz), and
+fully steered it runs at 0.56 to 0.66 and 1.49 to 1.62 of it (`signoff sim benches/crossed.toml
+ring_reach --corner ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high --samples 0` on the circuit of
+commit 0e60772). The buffer's PMOS cascodes sit 16 to 49 mV short of saturation at ss_hot and its
+mirror 13 to 29 mV at ff_cold (pending: cb_headroom). The bias cell holds its outputs within 0.70 %
+over the rail there, and the booster and integrator loops keep 76 and 70 degrees of margin or more.
 
 <!-- crossed:begin -->
 | Bench | Corner | Figures |
 |---|---|---|
-| boost | ss_hot_low | ugf_p=2.5917e+06, ph_p=-89.828, a0_db_p=19.222, ugf_n=2.651e+06, ph_n=-88.941, a0_db_n=18.181, ib_ua=0.7425, a0_p=9.1427, pm_p=90.172, a0_n=8.1109, pm_n=91.059, pm_deg=90.172 |
-| boost | ss_hot_high | ugf_p=2.8176e+06, ph_p=-90.745, a0_db_p=20.498, ugf_n=2.8771e+06, ph_n=-89.869, a0_db_n=19.671, ib_ua=0.74768, a0_p=10.59, pm_p=89.255, a0_n=9.6286, pm_n=90.131, pm_deg=89.255 |
-| boost | ff_cold_low | ugf_p=3.6337e+06, ph_p=-92.158, a0_db_p=21.368, ugf_n=3.7385e+06, ph_n=-91.21, a0_db_n=20.907, ib_ua=0.46408, a0_p=11.706, pm_p=87.842, a0_n=11.1, pm_n=88.79, pm_deg=87.842 |
-| boost | ff_cold_high | ugf_p=3.9435e+06, ph_p=-92.689, a0_db_p=22.017, ugf_n=4.0456e+06, ph_n=-91.756, a0_db_n=21.673, ib_ua=0.46645, a0_p=12.613, pm_p=87.311, a0_n=12.124, pm_n=88.244, pm_deg=87.311 |
-| bias_dc | ss_hot_low | standby_ua=3.9339, vmid_v=0.57464, preset_kohm=5044.1, icb=7.425e-07, iring=7.4596e-07, iint=2.9439e-07, ibcb_ua=0.7425, ibring_ua=0.74596, ibint_ua=0.29439, icb_low=7.425e-07, icb_high=7.4768e-07, iring_low=7.4596e-07, iring_high=7.5116e-07, iint_low=2.9439e-07, iint_high=2.9647e-07, core_low=0.059278, core_high=0.059663, ibcb_low_ua=0.7425, ibcb_high_ua=0.74768, ibcb_supply_pct=0.69791, ibring_low_ua=0.74596, ibring_high_ua=0.75116, ibring_supply_pct=0.69729, ibint_low_ua=0.29439, ibint_high_ua=0.29647, ibint_supply_pct=0.70402, core_supply_pct=0.64965, ready_low=8.9719e-07, ready_t=3.1676e-05, ready_us=1.5758 and 5 more |
-| bias_dc | ss_hot_high | standby_ua=5.1592, vmid_v=0.78733, preset_kohm=280.61, icb=7.4768e-07, iring=7.5116e-07, iint=2.9647e-07, ibcb_ua=0.74768, ibring_ua=0.75116, ibint_ua=0.29647, icb_low=7.425e-07, icb_high=7.4768e-07, iring_low=7.4596e-07, iring_high=7.5116e-07, iint_low=2.9439e-07, iint_high=2.9647e-07, core_low=0.059278, core_high=0.059663, ibcb_low_ua=0.7425, ibcb_high_ua=0.74768, ibcb_supply_pct=0.69791, ibring_low_ua=0.74596, ibring_high_ua=0.75116, ibring_supply_pct=0.69729, ibint_low_ua=0.29439, ibint_high_ua=0.29647, ibint_supply_pct=0.70402, core_supply_pct=0.64965, ready_low=7.8039e-07, ready_t=3.2098e-05, ready_us=1.9983 and 5 more |
-| bias_dc | ff_cold_low | standby_ua=3.0723, vmid_v=0.64593, preset_kohm=5883.7, icb=4.6408e-07, iring=4.8616e-07, iint=1.8064e-07, ibcb_ua=0.46408, ibring_ua=0.48616, ibint_ua=0.18064, icb_low=4.6408e-07, icb_high=4.6645e-07, iring_low=4.8616e-07, iring_high=4.8859e-07, iint_low=1.8064e-07, iint_high=1.8156e-07, core_low=0.032979, core_high=0.033131, ibcb_low_ua=0.46408, ibcb_high_ua=0.46645, ibcb_supply_pct=0.5095, ibring_low_ua=0.48616, ibring_high_ua=0.48859, ibring_supply_pct=0.49958, ibint_low_ua=0.18064, ibint_high_ua=0.18156, ibint_supply_pct=0.50592, core_supply_pct=0.462, ready_low=3.9357e-08, ready_t=3.1607e-05, ready_us=1.5071 and 5 more |
-| bias_dc | ff_cold_high | standby_ua=3.5949, vmid_v=0.86977, preset_kohm=6001.2, icb=4.6645e-07, iring=4.8859e-07, iint=1.8156e-07, ibcb_ua=0.46645, ibring_ua=0.48859, ibint_ua=0.18156, icb_low=4.6408e-07, icb_high=4.6645e-07, iring_low=4.8616e-07, iring_high=4.8859e-07, iint_low=1.8064e-07, iint_high=1.8156e-07, core_low=0.032979, core_high=0.033131, ibcb_low_ua=0.46408, ibcb_high_ua=0.46645, ibcb_supply_pct=0.5095, ibring_low_ua=0.48616, ibring_high_ua=0.48859, ibring_supply_pct=0.49958, ibint_low_ua=0.18064, ibint_high_ua=0.18156, ibint_supply_pct=0.50592, core_supply_pct=0.462, ready_low=5.1342e-08, ready_t=3.2024e-05, ready_us=1.9244 and 5 more |
-| cb_dc | ss_hot_low | vbridge_max=0.26935, vbridge_min=0.26635, vdio_min=0.4871, sat_sink_p=0.066713, sat_sink_n=0.066684, sat_casc_a=0.059053, sat_casc_b=0.052851, sat_mir_1=0.03417, sat_mir_2=0.03202, sat_pcas_x=-0.01545, sat_pcas_o=-0.028889, sat_boost_p=0.011815, sat_boost_n=0.011495, idd_ua=20.323, ib_ua=0.7425, vdio=0.52564, vrep=0.53146, ron_ch1=492.48, vc1_low=0.48146, vc1_high=0.58146 |
-| cb_dc | ss_hot_high | vbridge_max=0.27889, vbridge_min=0.2764, vdio_min=0.72647, sat_sink_p=0.07625, sat_sink_n=0.076228, sat_casc_a=0.29309, sat_casc_b=0.28587, sat_mir_1=0.070897, sat_mir_2=0.067597, sat_pcas_x=-0.035593, sat_pcas_o=-0.04859, sat_boost_p=0.05515, sat_boost_n=0.054862, idd_ua=20.793, ib_ua=0.74768, vdio=0.76444, vrep=0.76976, ron_ch1=270.41, vc1_low=0.71976, vc1_high=0.81976 |
-| cb_dc | ff_cold_low | vbridge_max=0.13126, vbridge_min=0.1291, vdio_min=0.59451, sat_sink_p=0.013353, sat_sink_n=0.013343, sat_casc_a=0.37169, sat_casc_b=0.36634, sat_mir_1=-0.027074, sat_mir_2=-0.028048, sat_pcas_x=0.13319, sat_pcas_o=0.11931, sat_boost_p=0.11332, sat_boost_n=0.11319, idd_ua=11.986, ib_ua=0.46408, vdio=0.63286, vrep=0.63977, ron_ch1=213.39, vc1_low=0.58977, vc1_high=0.68977 |
-| cb_dc | ff_cold_high | vbridge_max=0.1379, vbridge_min=0.13596, vdio_min=0.83557, sat_sink_p=0.020002, sat_sink_n=0.019993, sat_casc_a=0.60715, sat_casc_b=0.59965, sat_mir_1=-0.012566, sat_mir_2=-0.013605, sat_pcas_x=0.1222, sat_pcas_o=0.10893, sat_boost_p=0.146, sat_boost_n=0.14586, idd_ua=12.28, ib_ua=0.46645, vdio=0.87252, vrep=0.87856, ron_ch1=148.16, vc1_low=0.82856, vc1_high=0.92856 |
-| ring_range | ss_hot_low | t1=3.2031e-06..4.0232e-06, t2=5.5331e-06..7.9893e-06, t3=3.6158e-06, idd=-2.4026e-06, vm=0.53856, vp=0.53059, f_bal=1.022e+06, f_m50mv=7.564e+05, f_m25mv=8.793e+05, f_p25mv=1.1644e+06, f_p50mv=1.2875e+06, steer_m50_pct=-25.985, steer_p50_pct=25.985, gain_per_v=5.5795, sign=1, idd_ua=2.4026, vmid_rep_mv=7.9719, edges=0.99803, supply_pct=-16.661 |
-| ring_range | ss_hot_high | t1=3.432e-06..4.4115e-06, t2=6.2166e-06..9.161e-06, t3=3.9301e-06, idd=-2.9959e-06, vm=0.77069, vp=0.76736, f_bal=8.5169e+05, f_m50mv=6.3165e+05, f_m25mv=7.3279e+05, f_p25mv=9.7221e+05, f_p50mv=1.0774e+06, steer_m50_pct=-25.835, steer_p50_pct=26.496, gain_per_v=5.6222, sign=1, idd_ua=2.9959, vmid_rep_mv=3.3325, edges=0.9965, supply_pct=-16.661 |
-| ring_range | ff_cold_low | t1=3.0483e-06..4.3051e-06, t2=5.0807e-06..8.8473e-06, t3=3.5572e-06, idd=-2.8566e-06, vm=0.63934, vp=0.63847, f_bal=1.0563e+06, f_m50mv=6.6047e+05, f_m25mv=8.1628e+05, f_p25mv=1.3048e+06, f_p50mv=1.476e+06, steer_m50_pct=-37.474, steer_p50_pct=39.734, gain_per_v=9.2488, sign=1, idd_ua=2.8565, vmid_rep_mv=0.8732, edges=0.99251, supply_pct=-16.568 |
-| ring_range | ff_cold_high | t1=3.2601e-06..4.6956e-06, t2=5.7174e-06..1.0024e-05, t3=3.8553e-06, idd=-3.768e-06, vm=0.8727, vp=0.87491, f_bal=8.813e+05, f_m50mv=5.63e+05, f_m25mv=6.8745e+05, f_p25mv=1.0821e+06, f_p50mv=1.2208e+06, steer_m50_pct=-36.118, steer_p50_pct=38.528, gain_per_v=8.9557, sign=1, idd_ua=3.768, vmid_rep_mv=-2.2048, edges=0.99294, supply_pct=-16.568 |
-| integrator | ss_hot_low | idd_ua=1.2076, icb_ua=0.00022853, vc1_op=0.53235, rep_v=0.53059, vmid_v=0.5413, tail_v=0.34262, x_v=0.70572, d1_v=0.67508, ib_v=0.22454, y_ib_mv=-8.3166e-05, ugf_hz=7.599e+05, ph_ugf=-103.32, a_1k_db=55.738, a_fdrv_db=10.117, pm_deg=76.675, vc1_max=0.058344, vc1_min=-0.090367, vc1_avg=-0.010802, vc1_rest=0.0017248, vo_max=0.6863, vo_min=0.45456, vc1_exc_mv=79.565, vc1_rep_mv=1.7248, vc1_rep_sq_mv=-10.802, half_max=0.035474, half_min=-0.044649, half_avg=-0.0025011, vc1_exc_half_mv=42.148, leak_vc1_pa=30.804, leak_vc2_pa=-26.094 and 1 more |
-| integrator | ss_hot_high | idd_ua=1.402, icb_ua=0.00014802, vc1_op=0.76936, rep_v=0.76736, vmid_v=0.77386, tail_v=0.54957, x_v=0.9365, d1_v=0.90342, ib_v=0.22491, y_ib_mv=-7.0618e-06, ugf_hz=9.2865e+05, ph_ugf=-104.32, a_1k_db=56.189, a_fdrv_db=11.913, pm_deg=75.675, vc1_max=0.051648, vc1_min=-0.073459, vc1_avg=-0.0073188, vc1_rest=0.0019463, vo_max=0.91724, vo_min=0.70522, vc1_exc_mv=66.14, vc1_rep_mv=1.9463, vc1_rep_sq_mv=-7.3188, half_max=0.031073, half_min=-0.036919, half_avg=-0.0013249, vc1_exc_half_mv=35.594, leak_vc1_pa=30.886, leak_vc2_pa=-28.79 and 1 more |
-| integrator | ff_cold_low | idd_ua=0.7466, icb_ua=0.0001949, vc1_op=0.63903, rep_v=0.63847, vmid_v=0.64185, tail_v=0.40104, x_v=0.72163, d1_v=0.71124, ib_v=0.23665, y_ib_mv=-0.00012794, ugf_hz=1.0717e+06, ph_ugf=-107.29, a_1k_db=69.935, a_fdrv_db=13.562, pm_deg=72.705, vc1_max=0.055259, vc1_min=-0.11835, vc1_avg=-0.021229, vc1_rest=0.00039908, vo_max=0.81745, vo_min=0.54218, vc1_exc_mv=97.124, vc1_rep_mv=0.39908, vc1_rep_sq_mv=-21.229, half_max=0.030713, half_min=-0.044348, half_avg=-0.0047831, vc1_exc_half_mv=39.564, leak_vc1_pa=-0.057621, leak_vc2_pa=-4.7824 and 1 more |
-| integrator | ff_cold_high | idd_ua=0.87895, icb_ua=9.1933e-05, vc1_op=0.87563, rep_v=0.87491, vmid_v=0.87542, tail_v=0.61288, x_v=0.95611, d1_v=0.94374, ib_v=0.2368, y_ib_mv=0.00026944, ugf_hz=1.3571e+06, ph_ugf=-109.39, a_1k_db=65.836, a_fdrv_db=15.736, pm_deg=70.612, vc1_max=0.0475, vc1_min=-0.07952, vc1_avg=-0.011352, vc1_rest=0.00049214, vo_max=1.0466, vo_min=0.80854, vc1_exc_mv=68.168, vc1_rep_mv=0.49214, vc1_rep_sq_mv=-11.352, half_max=0.026498, half_min=-0.035019, half_avg=-0.0033144, vc1_exc_half_mv=31.704, leak_vc1_pa=-0.24714, leak_vc2_pa=-15.286 and 1 more |
+| boost | ss_hot_low | ugf_p=8.1105e+06, ph_p=-100.99, a0_db_p=18.801, pole_p=1.0137e+06, ugf_n=8.6806e+06, ph_n=-96.826, a0_db_n=17.535, pole_n=1.3461e+06, ib_ua=0.7425, a0_p=8.7106, pm_p=79.005, a0_n=7.529, pm_n=83.174, pm_deg=79.005 |
+| boost | ss_hot_high | ugf_p=8.817e+06, ph_p=-102.34, a0_db_p=19.706, pole_p=1.0045e+06, ugf_n=9.4379e+06, ph_n=-98.083, a0_db_n=18.741, pole_n=1.2545e+06, ib_ua=0.74768, a0_p=9.6671, pm_p=77.659, a0_n=8.6505, pm_n=81.917, pm_deg=77.659 |
+| boost | ff_cold_low | ugf_p=9.3361e+06, ph_p=-103.18, a0_db_p=21.333, pole_p=9.0008e+05, ugf_n=1.0207e+07, ph_n=-99.474, a0_db_n=20.817, pole_n=1.0398e+06, ib_ua=0.46408, a0_p=11.658, pm_p=76.823, a0_n=10.986, pm_n=80.526, pm_deg=76.823 |
+| boost | ff_cold_high | ugf_p=9.7692e+06, ph_p=-103.6, a0_db_p=21.552, pole_p=9.2168e+05, ugf_n=1.0648e+07, ph_n=-99.899, a0_db_n=21.167, pole_n=1.0317e+06, ib_ua=0.46645, a0_p=11.956, pm_p=76.405, a0_n=11.438, pm_n=80.101, pm_deg=76.405 |
+| bias_dc | ss_hot_low | standby_ua=3.861, vmid_v=0.5754, preset_kohm=5043.4, icb=7.425e-07, iring=7.4596e-07, iint=2.9439e-07, ibcb_ua=0.7425, ibring_ua=0.74596, ibint_ua=0.29439, icb_low=7.425e-07, icb_high=7.4768e-07, iring_low=7.4596e-07, iring_high=7.5116e-07, iint_low=2.9439e-07, iint_high=2.9647e-07, core_low=0.059278, core_high=0.059663, ibcb_low_ua=0.7425, ibcb_high_ua=0.74768, ibcb_supply_pct=0.69791, ibring_low_ua=0.74596, ibring_high_ua=0.75116, ibring_supply_pct=0.69729, ibint_low_ua=0.29439, ibint_high_ua=0.29647, ibint_supply_pct=0.70402, core_supply_pct=0.64965, ready_low=8.9719e-07, ready_t=3.1676e-05, ready_us=1.5758 and 5 more |
+| bias_dc | ss_hot_high | standby_ua=4.4925, vmid_v=0.79132, preset_kohm=5057, icb=7.4768e-07, iring=7.5116e-07, iint=2.9647e-07, ibcb_ua=0.74768, ibring_ua=0.75116, ibint_ua=0.29647, icb_low=7.425e-07, icb_high=7.4768e-07, iring_low=7.4596e-07, iring_high=7.5116e-07, iint_low=2.9439e-07, iint_high=2.9647e-07, core_low=0.059278, core_high=0.059663, ibcb_low_ua=0.7425, ibcb_high_ua=0.74768, ibcb_supply_pct=0.69791, ibring_low_ua=0.74596, ibring_high_ua=0.75116, ibring_supply_pct=0.69729, ibint_low_ua=0.29439, ibint_high_ua=0.29647, ibint_supply_pct=0.70402, core_supply_pct=0.64965, ready_low=7.8039e-07, ready_t=3.2098e-05, ready_us=1.9983 and 5 more |
+| bias_dc | ff_cold_low | standby_ua=4.3591, vmid_v=0.64695, preset_kohm=5876.2, icb=4.6408e-07, iring=4.8616e-07, iint=1.8064e-07, ibcb_ua=0.46408, ibring_ua=0.48616, ibint_ua=0.18064, icb_low=4.6408e-07, icb_high=4.6645e-07, iring_low=4.8616e-07, iring_high=4.8859e-07, iint_low=1.8064e-07, iint_high=1.8156e-07, core_low=0.032979, core_high=0.033131, ibcb_low_ua=0.46408, ibcb_high_ua=0.46645, ibcb_supply_pct=0.5095, ibring_low_ua=0.48616, ibring_high_ua=0.48859, ibring_supply_pct=0.49958, ibint_low_ua=0.18064, ibint_high_ua=0.18156, ibint_supply_pct=0.50592, core_supply_pct=0.462, ready_low=3.9357e-08, ready_t=3.1607e-05, ready_us=1.5071 and 5 more |
+| bias_dc | ff_cold_high | standby_ua=5.3902, vmid_v=0.87093, preset_kohm=5992.7, icb=4.6645e-07, iring=4.8859e-07, iint=1.8156e-07, ibcb_ua=0.46645, ibring_ua=0.48859, ibint_ua=0.18156, icb_low=4.6408e-07, icb_high=4.6645e-07, iring_low=4.8616e-07, iring_high=4.8859e-07, iint_low=1.8064e-07, iint_high=1.8156e-07, core_low=0.032979, core_high=0.033131, ibcb_low_ua=0.46408, ibcb_high_ua=0.46645, ibcb_supply_pct=0.5095, ibring_low_ua=0.48616, ibring_high_ua=0.48859, ibring_supply_pct=0.49958, ibint_low_ua=0.18064, ibint_high_ua=0.18156, ibint_supply_pct=0.50592, core_supply_pct=0.462, ready_low=5.1342e-08, ready_t=3.2024e-05, ready_us=1.9244 and 5 more |
+| cb_dc | ss_hot_low | vbridge_max=0.26812, vbridge_min=0.2652, vdio_min=0.48718, sat_sink_p=0.065582, sat_sink_n=0.065543, sat_casc_a=0.067707, sat_casc_b=0.061549, sat_mir_1=0.034256, sat_mir_2=0.032102, sat_pcas_x=-0.015579, sat_pcas_o=-0.028947, sat_boost_p=0.0052261, sat_boost_n=0.0048185, idd_ua=21.376, ib_ua=0.7425, vdio=0.52573, vrep=0.53152, ron_ch1=490.11, vc1_low=0.48152, vc1_high=0.58152 |
+| cb_dc | ss_hot_high | vbridge_max=0.27441, vbridge_min=0.27193, vdio_min=0.72677, sat_sink_p=0.071846, sat_sink_n=0.071816, sat_casc_a=0.30464, sat_casc_b=0.2975, sat_mir_1=0.07121, sat_mir_2=0.067886, sat_pcas_x=-0.036043, sat_pcas_o=-0.048948, sat_boost_p=0.020461, sat_boost_n=0.020112, idd_ua=21.683, ib_ua=0.74768, vdio=0.76477, vrep=0.77009, ron_ch1=267.87, vc1_low=0.72009, vc1_high=0.82009 |
+| cb_dc | ff_cold_low | vbridge_max=0.14524, vbridge_min=0.14316, vdio_min=0.59364, sat_sink_p=0.02728, sat_sink_n=0.027267, sat_casc_a=0.3574, sat_casc_b=0.35161, sat_mir_1=-0.027919, sat_mir_2=-0.028884, sat_pcas_x=0.13469, sat_pcas_o=0.1217, sat_boost_p=0.046637, sat_boost_n=0.04646, idd_ua=12.549, ib_ua=0.46408, vdio=0.63197, vrep=0.63825, ron_ch1=221.27, vc1_low=0.58825, vc1_high=0.68825 |
+| cb_dc | ff_cold_high | vbridge_max=0.14835, vbridge_min=0.14641, vdio_min=0.83498, sat_sink_p=0.030352, sat_sink_n=0.03034, sat_casc_a=0.59655, sat_casc_b=0.58879, sat_mir_1=-0.013149, sat_mir_2=-0.014183, sat_pcas_x=0.12329, sat_pcas_o=0.11049, sat_boost_p=0.053071, sat_boost_n=0.052899, idd_ua=12.701, ib_ua=0.46645, vdio=0.87188, vrep=0.87758, ron_ch1=150.31, vc1_low=0.82758, vc1_high=0.92758 |
+| ring_range | ss_hot_low | t1=3.8242e-06..4.8691e-06, t2=7.3718e-06..1.0491e-05, t3=4.3982e-06, idd=-1.9252e-06, vm=0.5386, vp=0.53064, f_bal=6.8677e+05, f_m50mv=5.3366e+05, f_m25mv=6.0338e+05, f_p25mv=7.7176e+05, f_p50mv=8.4564e+05, steer_m50_pct=-22.295, steer_p50_pct=23.133, gain_per_v=4.9036, sign=1, idd_ua=1.9252, vmid_rep_mv=7.965, edges=0.9967, supply_pct=-4.1467 |
+| ring_range | ss_hot_high | t1=3.893e-06..4.9858e-06, t2=7.586e-06..1.0858e-05, t3=4.4929e-06, idd=-2.6272e-06, vm=0.77056, vp=0.76731, f_bal=6.5829e+05, f_m50mv=5.1084e+05, f_m25mv=5.7783e+05, f_p25mv=7.4061e+05, f_p50mv=8.1236e+05, steer_m50_pct=-22.399, steer_p50_pct=23.404, gain_per_v=4.9455, sign=1, idd_ua=2.6272, vmid_rep_mv=3.2452, edges=0.9966, supply_pct=-4.1467 |
+| ring_range | ff_cold_low | t1=2.6881e-06..3.3706e-06, t2=4.016e-06..6.0589e-06, t3=2.9888e-06, idd=-3.8062e-06, vm=0.63764, vp=0.63672, f_bal=1.6792e+06, f_m50mv=1.1159e+06, f_m25mv=1.3384e+06, f_p25mv=2.0251e+06, f_p50mv=2.2592e+06, steer_m50_pct=-33.543, steer_p50_pct=34.541, gain_per_v=8.1788, sign=1, idd_ua=3.8062, vmid_rep_mv=0.9139, edges=0.99497, supply_pct=-3.9979 |
+| ring_range | ff_cold_high | t1=2.7124e-06..3.4265e-06, t2=4.0906e-06..6.2346e-06, t3=3.0266e-06, idd=-5.3459e-06, vm=0.87058, vp=0.87288, f_bal=1.6121e+06, f_m50mv=1.0684e+06, f_m25mv=1.2833e+06, f_p25mv=1.9477e+06, f_p50mv=2.1767e+06, steer_m50_pct=-33.727, steer_p50_pct=35.026, gain_per_v=8.2434, sign=1, idd_ua=5.3459, vmid_rep_mv=-2.2961, edges=0.99303, supply_pct=-3.9979 |
+| integrator | ss_hot_low | idd_ua=1.2076, icb_ua=0.00025775, vc1_op=0.53239, rep_v=0.53062, vmid_v=0.54151, tail_v=0.34265, x_v=0.70571, d1_v=0.67507, ib_v=0.22454, y_ib_mv=-8.3159e-05, ugf_hz=7.6077e+05, ph_ugf=-103.39, a_1k_db=57.699, a_fdrv_db=10.128, pm_deg=76.612, vc1_max=0.058381, vc1_min=-0.090404, vc1_avg=-0.010803, vc1_rest=0.0017246, vo_max=0.68641, vo_min=0.45448, vc1_exc_mv=79.601, vc1_rep_mv=1.7246, vc1_rep_sq_mv=-10.803, half_max=0.035496, half_min=-0.044664, half_avg=-0.0025013, vc1_exc_half_mv=42.163, leak_vc1_pa=30.802, leak_vc2_pa=-26.085 and 1 more |
+| integrator | ss_hot_high | idd_ua=1.402, icb_ua=0.00014924, vc1_op=0.76931, rep_v=0.76731, vmid_v=0.77392, tail_v=0.54953, x_v=0.9365, d1_v=0.90342, ib_v=0.22491, y_ib_mv=-7.0825e-06, ugf_hz=9.2938e+05, ph_ugf=-104.38, a_1k_db=57.383, a_fdrv_db=11.922, pm_deg=75.618, vc1_max=0.051672, vc1_min=-0.073488, vc1_avg=-0.0073198, vc1_rest=0.0019462, vo_max=0.91725, vo_min=0.70509, vc1_exc_mv=66.168, vc1_rep_mv=1.9462, vc1_rep_sq_mv=-7.3198, half_max=0.031091, half_min=-0.036932, half_avg=-0.0013253, vc1_exc_half_mv=35.607, leak_vc1_pa=30.889, leak_vc2_pa=-28.781 and 1 more |
+| integrator | ff_cold_low | idd_ua=0.74562, icb_ua=0.00017915, vc1_op=0.63729, rep_v=0.63672, vmid_v=0.64014, tail_v=0.39954, x_v=0.72168, d1_v=0.7113, ib_v=0.23665, y_ib_mv=-0.00012966, ugf_hz=1.0709e+06, ph_ugf=-107.32, a_1k_db=65.996, a_fdrv_db=13.561, pm_deg=72.677, vc1_max=0.055325, vc1_min=-0.11883, vc1_avg=-0.021367, vc1_rest=0.00039793, vo_max=0.81582, vo_min=0.54006, vc1_exc_mv=97.466, vc1_rep_mv=0.39793, vc1_rep_sq_mv=-21.367, half_max=0.030754, half_min=-0.044444, half_avg=-0.0047965, vc1_exc_half_mv=39.648, leak_vc1_pa=-0.046074, leak_vc2_pa=-4.7162 and 1 more |
+| integrator | ff_cold_high | idd_ua=0.8779, icb_ua=6.3844e-05, vc1_op=0.8736, rep_v=0.87288, vmid_v=0.87329, tail_v=0.61111, x_v=0.95617, d1_v=0.9438, ib_v=0.2368, y_ib_mv=0.00026411, ugf_hz=1.356e+06, ph_ugf=-109.42, a_1k_db=64.512, a_fdrv_db=15.733, pm_deg=70.584, vc1_max=0.04752, vc1_min=-0.079723, vc1_avg=-0.011391, vc1_rest=0.00049068, vo_max=1.0447, vo_min=0.80635, vc1_exc_mv=68.332, vc1_rep_mv=0.49068, vc1_rep_sq_mv=-11.391, half_max=0.026518, half_min=-0.035074, half_avg=-0.0033203, vc1_exc_half_mv=31.754, leak_vc1_pa=-0.22082, leak_vc2_pa=-15.151 and 1 more |
 
-From `make crossed` at commit 59bd070 on 2026-12-21, one `signoff sim` run of each bench at each crossed corner, copied by scripts/crossed_table.py.
+From `make crossed` at commit 0e60772 on 2026-12-22, one `signoff sim` run of each bench at each crossed corner, copied by scripts/crossed_table.py.
 <!-- crossed:end -->
 
 ## Tools
