@@ -29,17 +29,18 @@ counter under d_cosim. At ss_cold it settles at 0.98726 of four times the bridge
 outside lock_ratio's 1 %, because the current buffer's input impedance pulls the lock about 0.77 %
 below that centre (pending: lock_ratio, code, lock_time). The fully steered ring passes four times
 the bridge's own centre both ways at every crossing of supply and temperature (section Crossings),
-but at tt -40 C 1.32 V and with ff devices at -40 C the loop also settles 1.1 to 1.2 % below it, for
-the same reason as at ss_cold (pending: crossings_lock). The integrator is active: a class-AB amplifier holds VC1 at rep, the replica of the buffer's mirror diode, with the
+but the sensor fails to lock within 1 % with typical devices at -40 C and 1.32 V and with fast
+devices at -40 C: the loop settles 1.1 to 1.2 % below it there, for the same reason as at ss_cold
+(pending: crossings_lock). The integrator is active: a class-AB amplifier holds VC1 at rep, the replica of the buffer's mirror diode, with the
 80 pF from VC1 to its output, and the notch samples that output. Its preset holds until the second
 notch transfer after ready. The buffer's boosters have current-source loads and a tail that does not
 follow the rail.
 
 | Corner | Lock, us after EN (EN 2 us after the rail steps up from zero) | Ring over 4 f0 of the bridge alone | Code ratio | Legs after CH1, degrees | VC1, V | Supply, uW | CPU-s a simulated us |
 |---|---|---|---|---|---|---|---|
-| tt | 95.88 | 0.99243 | 0.99179 | 50.3, 90.1, 129.8 | 0.703 | 29.10 | 43.5 |
-| ss_cold | none, outside the band | 0.98726 | 0.98689 | 50.3, 90.2, 129.8 | 0.540 | 22.46 | 64.6 |
-| ff_hot | 63.93 | 0.99655 | 0.99548 | 50.3, 90.3, 130.1 | 0.846 | 50.66 | 28.4 |
+| tt | 95.88 | 0.99243 | 0.99179 | 50.3, 90.1, 129.8 | 0.703 | 29.10 | 43.0 |
+| ss_cold | none, outside the band | 0.98726 | 0.98689 | 50.3, 90.2, 129.8 | 0.540 | 22.46 | 64.3 |
+| ff_hot | 63.93 | 0.99655 | 0.99548 | 50.3, 90.3, 130.1 | 0.846 | 50.66 | 28.3 |
 
 These come from `signoff sim signoff/kitwienfll.toml lock --corner CORNER --samples 0` on the
 circuit of commit 0e60772 (runs of 100, 68 and 133 us; the ring over 4 f0 is the mean over the
@@ -47,13 +48,16 @@ counter's last full window, and the code ratio is that window's count against 36
 window). f0 is the centre of the bridge alone, its legs driven in phase into a virtual ground, from
 its AC run at the same corner. At tt the loop settles towards 0.9922 of 4 f0 with a time constant
 of about 10 us and stays inside the band only from 95.88 us; at ff_hot lock comes 63.93 us after EN
-(pending: start_kick). Lock from EN raised on a settled rail has not run on this circuit. The 300 us run of `make lock` has not run on this circuit.
+(pending: start_kick). Lock from EN raised on a settled rail has not run on this circuit, nor has
+the 300 us run of `make lock`. The CI run of commit 4aeea96 on a fresh clone gave the same lock
+figures; the CPU column is that run's.
 
 The supply row is not met yet. The supply bench in CI finds the open-loop detector's zero at each
 supply end and prints it (openloop_delta_c), and prints no locked frequency, because the closed loop
 from that zero does not settle within a CI run (pending: supply). The open-loop zero moves -0.243,
 -0.329 and -0.101 C between 1.08 and 1.32 V at tt, ss_cold and ff_hot, and the eight mismatch samples
-of the detector bench at tt move -0.23 to -0.67 C (CI run of commit cec3363), against -0.40, -0.61,
+of the detector bench at tt move -0.23 to -0.67 C (CI runs of commits cec3363 and 4aeea96, the same
+figures in both), against -0.40, -0.61,
 -0.17 and -0.33 to -0.86 C before the boosters' rework. The buffer-loaded bridge centre moves +332,
 +628 and +214 ppm over the rail at the three corners, against +739, +1640 and +319 before
 (`signoff sim signoff/kitwienfll.toml loaded_centre --corner tt,ss_cold,ff_hot --samples 0` at commit
@@ -61,32 +65,34 @@ of the detector bench at tt move -0.23 to -0.67 C (CI run of commit cec3363), ag
 the crossed ones (bias_dc, helper runs on the cell of commit 483cc72).
 
 boost_pm and resolution hold with the new boosters: 76.4 to 77.6 degrees and 3.07 to 3.53 mK (CI run
-of commit cec3363), against 88 degrees and 2.93 to 3.31 mK before. The integrator amplifier's loop
+of commit 4aeea96), against 88 degrees and 2.93 to 3.31 mK before. The integrator amplifier's loop
 has 73.5 to 74.4 degrees of margin at the three corners (`make integrator-margin` in the same CI run).
-The start bench's short cases settle within 3.77, 3.80 and 3.88 us at tt, ss_cold and ff_hot; the
-1 ms ramp runs under `make start-ramp` (pending: start).
+The start bench's short cases settle within 4.93 us at tt and 4.31 us at ss_cold; at ff_hot the ring
+enters its band less than 2 us before the end of the zero-current start and the 10 us ramp, because
+the ring's new base comes up slowly, so the bench prints no figure there; the 1 ms ramp runs under
+`make start-ramp` (pending: start).
 
 Each CI bench's CPU, single-threaded, with eight runs sharing the machine, from the CI run of
-commit cec3363, which took 4806 s (80 minutes) of wall time and ended SIGNOFF OPEN:
+commit 4aeea96, which took 4590 s (76.5 minutes) of wall time and ended SIGNOFF OPEN:
 
 | Bench | CPU-minutes a run | Runs in CI |
 |---|---|---|
-| lock | 71.0 at tt (42.6 a simulated us), 76.3 at ss_cold (67.3), 62.6 at ff_hot (28.2) | 3 |
-| detector | 25.2 to 27.4 (samples 1 to 8) | 8 (mismatch samples at tt) |
-| supply, open loop only | 24.1 to 24.9 | 3 |
-| start, short cases | 10.1 at tt, 14.6 at ss_cold, 7.1 at ff_hot | 3 |
+| lock | 71.7 at tt (43.0 a simulated us), 72.9 at ss_cold (64.3), 62.7 at ff_hot (28.3) | 3 |
+| detector | 23.9 to 27.6 (samples 1 to 8) | 8 (mismatch samples at tt) |
+| supply, open loop only | 23.3 to 24.4 | 3 |
+| start, short cases | 11.0 at tt, 14.2 at ss_cold, 7.0 at ff_hot (ngspice's rusage, summed over the cases) | 3 |
 | integrator (make integrator-margin) | about 1.5 (4.4 CPU-minutes for the three corners in a hand run of `make integrator-margin` at commit fcb96ad) | 3 |
 | noise, boost | not timed; neither prints its CPU | 3 each |
 
 <!-- results:begin -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Open because |
 |---|---|---|---|---|---|---|---|---|
-| code_tt | at least 0.99, at most 1.01 | 0.99602 |  | tt | 0.99602 | 0.99602 | met on the schematic |  |
-| code | at least 0.99, at most 1.01 | 0.99453 |  | ss_cold | 0.99453 | 0.99602 | met on the schematic |  |
-| lock_ratio | at least 0.99, at most 1.01 | 0.99616 |  | ff_hot | 0.99616 | 0.99702 | met on the schematic |  |
-| lock_time | at most 250 | 56.74 | us | ff_hot | 37.87 | 56.74 | met on the schematic |  |
-| supply | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | the supply bench in CI prints only the open-loop detector's zero at each supply end: openloop_delta_c -0.243 C at tt, -0.329 C at ss_cold and -0.101 C at ff_hot (the CI run of commit cec3363 on a fresh clone, 24 to 25 CPU-minutes each; -0.40, -0.61 and -0.17 C at commit 01cc0c3, before the boosters' rework), because the closed loop from that zero does not settle within a CI run's budget: started from .ic, the bridge's own start kicked VC2 about 30 mV and the ring to +24 % at tt, and a 30 us end gave a fitted time constant of 29.6 us, longer than its record (signoff sim of the supply bench at tt, commit d05a19d); the closed loop runs under make supply-loop, 60 us an end, and has not run to the end; the buffer-loaded centre still moves +332 ppm at tt (pending: loaded_centre) and the supply terms are not measured one at a time |
-| supply_mismatch | at least -0.25, at most 0.25 | -0.6658 | C | tt sample 1 | -0.6658 | -0.2268 | missed on the schematic | the eight samples at tt move -0.666, -0.235, -0.407, -0.276, -0.349, -0.227, -0.350 and -0.230 C between supply ends, three of them within 0.25 C (the CI run of commit cec3363 on a fresh clone, 25 to 27 CPU-minutes each), against -0.33 to -0.86 C at commit 01cc0c3 before the boosters' rework; the buffer-loaded centre (pending: loaded_centre) and the supply terms are not done yet |
+| code_tt | at least 0.99, at most 1.01 | 0.99179 |  | tt | 0.99179 | 0.99179 | met on the schematic |  |
+| code | at least 0.99, at most 1.01 | 0.98689 |  | ss_cold | 0.98689 | 0.99548 | missed on the schematic | as lock_ratio: the code ratio over the last full window is 0.98689 at ss_cold, against 0.99179 at tt and 0.99548 at ff_hot (the same runs) |
+| lock_ratio | at least 0.99, at most 1.01 | 0.98726 |  | ss_cold | 0.98726 | 0.99655 | missed on the schematic | at ss_cold the loop settles at 0.98726 of four times the bridge's own centre, against 0.99243 at tt and 0.99655 at ff_hot (signoff sim signoff/kitwienfll.toml lock at each corner on the circuit of commit 0e60772), because the buffer's input impedance pulls the loaded centre 4246, 7680 and 2218 ppm below the bridge's own at tt, ss_cold and ff_hot (pull_ppm of signoff sim signoff/kitwienfll.toml loaded_centre at each corner, commit addb29f); the buffer is not reworked yet |
+| lock_time | at most 250 |  | us |  |  |  | not measured | as lock_ratio: at ss_cold the ring settles about 1.3 % below four times the bridge's own centre and never stays inside the 1 % band, so the lock bench prints no lock time there (the same run) |
+| supply | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | the supply bench in CI prints only the open-loop detector's zero at each supply end: openloop_delta_c -0.243 C at tt, -0.329 C at ss_cold and -0.101 C at ff_hot (the CI runs of commits cec3363 and 4aeea96 on a fresh clone, 23 to 25 CPU-minutes each; -0.40, -0.61 and -0.17 C at commit 01cc0c3, before the boosters' rework), because the closed loop from that zero does not settle within a CI run's budget: started from .ic, the bridge's own start kicked VC2 about 30 mV and the ring to +24 % at tt, and a 30 us end gave a fitted time constant of 29.6 us, longer than its record (signoff sim of the supply bench at tt, commit d05a19d); the closed loop runs under make supply-loop, 60 us an end, and has not run to the end; the buffer-loaded centre still moves +332 ppm at tt (pending: loaded_centre) and the supply terms are not measured one at a time |
+| supply_mismatch | at least -0.25, at most 0.25 | -0.6658 | C | tt sample 1 | -0.6658 | -0.2268 | missed on the schematic | the eight samples at tt move -0.666, -0.235, -0.407, -0.276, -0.349, -0.227, -0.350 and -0.230 C between supply ends, three of them within 0.25 C (the CI runs of commits cec3363 and 4aeea96 on a fresh clone, 24 to 28 CPU-minutes each), against -0.33 to -0.86 C at commit 01cc0c3 before the boosters' rework; the buffer-loaded centre (pending: loaded_centre) and the supply terms are not done yet |
 | boost_pm | at least 55 | 76.442 | deg | tt | 76.442 | 77.579 | met on the schematic |  |
 | fll_pm | at least 60 |  | deg |  |  |  | not measured | not built: the loop bench that feeds block gains into the linearised model does not exist yet |
 | model_agree | at most 0.2 |  | % |  |  |  | not measured | not built: the real-number SystemVerilog model and its bench do not exist yet |
@@ -95,15 +101,15 @@ commit cec3363, which took 4806 s (80 minutes) of wall time and ended SIGNOFF OP
 | inaccuracy | at most 0.5 |  | C |  |  |  | not measured | not built: the trim bench and the model it runs do not exist yet |
 | inaccuracy_stretch | at most 0.2 |  | C |  |  |  | not measured (stretch) |  |
 | power | at most 40 |  | uW |  |  |  | not measured | the counter is not routed yet, so the lock bench prints the transistors' supply power (supply_uw) but no power_uw with the routed counter's share |
-| start | at most 50 |  | us |  |  |  | not measured | the row's figure (settle_us) needs the 1 ms ramp, whose ring runs about 300 us from the rail trip (about 82 CPU-minutes at tt, a helper's estimate from a run stopped at 725 us), so that case has its own bench under make start-ramp, which has not run to its end; the start bench in CI runs the enable step, the zero-current start, the 10 us ramp and the 1.03 V rail and prints their worst as short_settle_us: 3.77 us at tt, 3.80 at ss_cold and 3.88 at ff_hot (the CI run of commit cec3363 on a fresh clone, 606, 875 and 428 CPU-seconds); its notch is parked, so the integrator's preset holds throughout and the bench does not show the release; its settled-supply operating point converged only by ngspice's transient fallback (signoff's note in that run); a ready that waits for the rail to stop rising is not built |
+| start | at most 50 |  | us |  |  |  | not measured | the row's figure (settle_us) needs the 1 ms ramp, whose ring runs about 300 us from the rail trip (about 82 CPU-minutes at tt, a helper's estimate from a run stopped at 725 us), so that case has its own bench under make start-ramp, which has not run to its end; the start bench in CI runs the enable step, the zero-current start, the 10 us ramp and the 1.03 V rail and prints their worst as short_settle_us: 4.93 us at tt and 4.31 at ss_cold (the CI run of commit 4aeea96 on a fresh clone, 658 and 854 CPU-seconds), against 3.77 and 3.80 before the ring's base was reworked; at ff_hot the zero-current start and the 10 us ramp fail the bench's own check, because the ring enters its 10 % band less than 2 us before the end of those cases (10.5 and 17 us): its new base comes up slowly, so the ring runs at 0.44 of its reference 5 us into the zero-current start and at 0.95 after 6 us (same run, 422 CPU-seconds); its notch is parked, so the integrator's preset holds throughout and the bench does not show the release; its settled-supply operating point converged only by ngspice's transient fallback (signoff's note in that run); a ready that waits for the rail to stop rising is not built |
 | logic_bench | at most 0 |  |  |  |  |  | not measured | not built: the self-checking bench around the model does not exist yet |
 | logic_reset | at most 0 |  |  |  |  |  | not measured | not built: the Icarus reset test does not exist yet |
 | flow_setup | at least 0 |  | ns |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 | flow_hold | at least 0 |  | ns |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 | flow_violations | at most 0 |  |  |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 
-Table of the `signoff run` that ended on 2026-12-21 15:23 UTC at commit cec3363, copied by scripts/results_table.py with each open row's reason from signoff/pending.
-That run was part of .ci/run on a fresh clone, which took 4806 s (80 minutes) of wall time on 8 cores.
+Table of the `signoff run` that ended on 2026-12-22 06:15 UTC at commit 4aeea96, copied by scripts/results_table.py with each open row's reason from signoff/pending.
+That run was part of .ci/run on a fresh clone, which took 4590 s (76 minutes) of wall time on 8 cores.
 <!-- results:end -->
 
 ## Use
@@ -113,9 +119,11 @@ corner (EN at 4 us, REF_CLK 250 kHz, TCONV 4) and prints the lock time, the lock
 over four times the bridge centre, the counter's code ratio over the window from 196 to 260 us and
 the legs' phases after CH1. At tt it costs about 3.4 CPU-hours, so it runs outside CI, through
 benches/long.toml, which lengthens every run limit four times. In CI the same bench runs from EN at
-2 us until one full window after lock: 68 us at ss_cold (REF_CLK 1 MHz, TCONV 4), 100 us at tt
-(1 MHz, TCONV 5) and 133 us at ff_hot (0.5 MHz, TCONV 5), each window holding at least 230 clk9
-counts.
+2 us to 68 us at ss_cold (REF_CLK 1 MHz, TCONV 4), 100 us at tt (1 MHz, TCONV 5) and 133 us at
+ff_hot (0.5 MHz, TCONV 5), and reads the code over the last full window, each holding at least 230
+clk9 counts. These ends were set for a lock 38 to 57 us after EN; on this circuit tt's last
+window (66 to 98 us) closes before the 95.88 us lock time the bench prints, with the ring within
+0.15 % of its final level through it (pending: start_kick, cpu).
 
 The supply bench runs the whole sensor closed loop at 1.08 and at 1.32 V, each end started from the
 open-loop detector's zero (VC2 at the level that gives the ring that frequency), and takes the
