@@ -35,9 +35,11 @@ that has not been made yet is marked so.
      - rsil lumps 0.46 pF at each end of each resistor, so a bridge drawn at 4.7 pF centres at
        219 kHz.
      - margin
-     - Cs drawn 0.46 pF smaller and Cp 0.92 pF smaller, and f0 always taken from the buffer-loaded
-       AC run.
-     - ``scripts/bridgeac.py``, whose centre the lock, supply and detector benches print (f0_khz).
+     - Cs drawn 0.46 pF smaller and Cp 0.92 pF smaller. The lock bench takes f0 from the bridge
+       alone, its legs driven in phase into a virtual ground; the supply and detector benches take
+       the buffer-loaded centre at each supply end, whose shift they judge.
+     - ``scripts/bridgeac.py``, whose centre the lock, supply and detector benches print (f0_khz);
+       the loaded_centre bench prints the buffer's pull from the bridge's own centre (pull_ppm).
    * - 3
      - With the divider clocked by tap 0 the -40 degree leg lands at -130 or +50 degrees.
      - every lock row

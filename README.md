@@ -22,6 +22,20 @@ trim the specification asks for ±0.5 C from -40 to 125 C.
              +-----------+                          +---------+
 ```
 
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| EN | in | High runs the sensor. Low holds the ring and the integrator's preset, and resets all counter state at once (window timer, synchroniser, count stages and captures, DONE). |
+| REF_CLK | in | Window reference, 32.768 kHz nominal, at most 1 MHz. A 32 ms conversion needs REF_CLK at or below 64 kHz. |
+| TCONV[3:0] | in | TCONV[3:0] sets a window of 2^TCONV REF_CLK cycles for 0 to 11; 12 to 15 give 2048 cycles. |
+| COUNT[19:0] | out | clk9 edges over the last complete window: the difference of two captures of a running count, each taken 1.5 to 2.5 clk9 periods after a window ends; the first window after EN counts from EN. Saturates at 0xFFFFF. |
+| DONE | out | High for one REF_CLK cycle at each window end. |
+| OVF | out | High when that difference is 2^20 or more; COUNT then reads 0xFFFFF. |
+
+The counter's behaviour here is as rtl/counter.sv implements it; the supply is the 1.08 to 1.32 V
+core rail on vdd and vss.
+
 ## Results
 
 With f0 taken from the bridge alone, the whole sensor locks from enable at tt and ff_hot, with the
