@@ -666,18 +666,17 @@ a copy of the bias input, steered only 34 to 49 % above the balance there.
 
 Three attempts:
 
-- A base from rsil across a replica of the ring's own switching swing (a helper's runs, not in the
-  repository). With the starvers on matched 0.5 um fingers the base the ring needs follows the
-  supply: over the twelve crossings the supply over the needed base spread 1.14 times, while a
-  trip-point replica or a Vgsn + Vsgp replica spread 1.65 to 2.37 times. A ring starved on its
-  pull-up side only, with an eight-switch stack as the replica, tracked within 2 %, but needed about
-  0.7 V on about 96 mm of rsil, which leaves no headroom at ss_cold and 1.08 V, and its amplifier
-  was unstable in each of its tries. Not taken.
+- A base from rsil across a replica of the ring's own switching swing. In a helper's runs, whose
+  decks and logs were not kept, trip-point and Vgsn + Vsgp replicas spread much more over the
+  crossings than the base the ring needs, which follows the supply once the starvers sit on matched
+  0.5 um fingers; a ring starved on its pull-up side only, with a switch stack as the replica,
+  tracked closely but needed several tenths of a volt on a long rsil, more than ss_cold at 1.08 V
+  leaves, and its amplifier was unstable. Not taken.
 - A ninth of the supply forced onto rsil by an error amplifier, with the starvers and bias diodes on
-  0.5 um fingers (a helper's cut). Its balance sat at 0.92 to 1.07 of 4 f0 at the four crossings it
-  ran, but the pair's tail was still a copy of the bias input, which spreads four times over the
-  crossings against the base, so at ff_hot the ring stopped when steered down and at -40 C it
-  steered only about 17 % either way. Not taken as it was.
+  0.5 um fingers (a helper's cut, whose runs were not kept). Its balance came near 4 f0, but the
+  pair's tail was still a copy of the bias input, which does not follow the base over the
+  crossings, so at ff_hot the ring stopped when steered down and at -40 C it steered too little.
+  Not taken as it was.
 - In the circuit: the same base, with the pair's tail a fixed share of it. A second follower beside
   the bias line's on the same rsil takes a third of its current, and a 2:1 PMOS mirror and a 1:2
   NMOS copy make the tail half the line's base, so the pair steers the ring about half its base
@@ -693,15 +692,29 @@ volt of gain about it, and moves -3.9 % over the rail at a fixed steering, again
 (``signoff sim signoff/kitwienfll.toml ring_range --corner tt --samples 0``); at ss_cold the start
 bench's short cases settle within 4.31 us (``start --corner ss_cold``), so this base starts there.
 
+The base loop's sign was checked open: with the amplifier's rt input taken from a source at vref
++5 mV instead of from the follower's source, its output fell from 0.195 to 0.082 V and the follower's
+source from 39 to 4 mV, and at vref -50 mV both rose (0.525 and 0.266 V), so a rise at rt drives rt
+down (hand operating points at tt, 1.2 V, of the ring of commit 0e60772 with the bias cell, ring
+port en low).
+
 The rhigh divider is slow to settle: its 21 Mohm and the strips' own capacitance make a distributed
 line, and in the lock deck at ff_cold_low its tap stood at 0.101 V when ready rose, 3 us after EN,
-and at 0.116 V 6 us after EN, against 0.120 V. The ring runs 17 % slow at tt in the first
-microseconds after ready for the same reason, before the preset's balance takes over.
+and at 0.116 V 6 us after EN, against 0.120 V (the lock.sp that ``make crossings-lock
+CROSSING=ff_cold_low`` writes on commit 0e60772, run by hand with ``.save all`` and the abridge,
+acount and adone lines removed). In the lock bench at tt the ring runs 17 % slow in the first 4 us
+after ready (``signoff sim signoff/kitwienfll.toml lock --corner tt --samples 0``, same commit),
+probably for the same reason; the divider was not saved in that run. At ff_hot the
+start bench's zero-current start and 10 us ramp now fail the bench's own check: the ring enters its
+10 % band less than 2 us before those cases end (10.5 and 17 us), running at 0.44 of its reference
+5 us into the zero-current start (the CI run of commit 4aeea96). Not fixed yet: a divider that
+settles faster, or a ready that waits for the base, would cure it (pending: start, start_kick).
 
 The lock run at ff_cold_low (``make crossings-lock CROSSING=ff_cold_low``) stopped at 5.05 us with
 'timestep too small' and no node named, as ready began to rise. The same deck run by hand stopped
 at the same time; with the co-simulated counter removed, or with a 10 ns step limit in place of
-20 ns, it ran past that instant, and so did the same deck with the ring before this change (runs to 5.3 us). No
+20 ns, it ran past that instant, and so did the same deck with the ring before this change (runs
+to 5.3 us). Without the counter it ran to 120 us. No
 node or device has been found; it fits the NaN iterate of the note 'NaN iterates at divider edges',
 which depends on the step history at an edge.
 
@@ -711,3 +724,8 @@ buffer's input impedance pulls the lock below the bridge's own centre: at tt_col
 slowly at 120 us, and at ff_cold_low, in the hand run without the counter, at 0.989 (``make
 crossings-lock`` at each crossing on the circuit of commit 0e60772). The other nine crossings have
 not run closed loop.
+
+At tt_cold_high the lock bench printed a lock time of 117.27 us, although the loop settles near 0.988
+of 4 f0: the last 2.7 us of the 120 us run lay inside the band, and the lock time takes the last
+entry into the band however soon the run ends after it. A minimum stay in the band is not in the
+measurement yet (pending: crossings_lock).
