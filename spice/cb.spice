@@ -42,30 +42,44 @@ xrnb snb vss vss rhigh w=0.5u l=15.42u
 xrpc vdd spc vss rhigh w=0.5u l=15.42u
 xmpc vbc vbc spc vdd sg13_lv_pmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* booster p, tail of two mirror fingers
-xrtp vdd stp vss rhigh w=0.5u l=7.65u
-xmtp tp vbp stp vdd sg13_lv_pmos w=2.92u l=2.5u ng=2 as=0.584p ad=0.584p ps=4.6u pd=4.6u
-* pair sized for a source-gate drop above the cascode's gate-source drop
+* booster load bias, one tail finger into a load finger's diode with a load finger's degeneration, so
+* that the loads follow the pmos tails over corners (loads copied from ib drifted against the tails and
+* left the pairs off balance at ss_cold once the loads were degenerated more)
+xrpd vdd spd vss rhigh w=0.5u l=15.42u
+xmpd vbl vbp spd vdd sg13_lv_pmos w=1.46u l=2.5u ng=1 as=0.4964p ad=0.4964p ps=3.6u pd=3.6u
+xmld vbl vbl sld vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 60 um a finger, about 65 mV at ss_cold and 160 mV at ff_hot, three times the load's output resistance
+* against no degeneration; more (90 um) took the load out of saturation at ff_hot
+xrld sld vss vss rhigh w=0.5u l=60u
+
+* booster p, tail of six mirror fingers (the resistor lengths hold the per-finger resistance with the
+* contact ends counted), three times the pair's transconductance for three times the bandwidth, so that
+* the booster's gain at the drive frequency holds the buffer's input impedance down (unity gain 14 to
+* 27 MHz over the crossings with 58 degrees or more of margin)
+xrtp vdd stp vss rhigh w=0.5u l=2.47u
+xmtp tp vbp stp vdd sg13_lv_pmos w=8.76u l=2.5u ng=6 as=1.752p ad=1.752p ps=13.34u pd=13.34u
+* pair sized for a source-gate drop above the cascode's gate-source drop, three 2 um fingers at the
+* tail's current density
 * each pair sits in a well of its own on its common source, because with the wells on vdd the pair's
 * drop rose 33 mV over the rail at ss_cold and moved the pair's drain-source room and gain with it
-xmip bop senp tp tp sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmip bop senp tp tp sg13_lv_pmos w=6u l=1u ng=3 as=1.2p ad=1.2p ps=9.2u pd=9.2u
 * only the output side is loaded, so that the reference side never runs out of headroom
 * half width, for an offset near nkT/q ln 2 that lifts the bridge side as the sinks' saturation voltage rises
 * with temperature (26 mV at ss_cold, 33 mV at tt and 47 mV at ff_hot against a pair of equal widths)
-xmrp vss ref tp tp sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* load, a copy of the bias current at about half the tail, so that the pair stays near balance at every corner
+xmrp vss ref tp tp sg13_lv_pmos w=3u l=1u ng=3 as=0.6p ad=0.6p ps=4.7u pd=4.7u
+* load, three fingers of the load diode at half the tail, so that the pair stays near balance at every corner
 * no load resistor, since the 1600 um rhigh load put about 75 fF (kit model) on the booster output and held
 * the booster loop's pole near 290 khz at ss_cold
-xmlp bop ib slp vss sg13_lv_nmos w=0.77u l=1u ng=1 as=0.2618p ad=0.2618p ps=2.22u pd=2.22u
-xrslp slp vss vss rhigh w=0.5u l=12.1u
+xmlp bop vbl slp vss sg13_lv_nmos w=3u l=1u ng=3 as=0.6p ad=0.6p ps=4.7u pd=4.7u
+xrslp slp vss vss rhigh w=0.5u l=19.92u
 
 * booster n
-xrtn vdd stn vss rhigh w=0.5u l=7.65u
-xmtn tn vbp stn vdd sg13_lv_pmos w=2.92u l=2.5u ng=2 as=0.584p ad=0.584p ps=4.6u pd=4.6u
-xmin bon senn tn tn sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrn vss ref tn tn sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmln bon ib sln vss sg13_lv_nmos w=0.77u l=1u ng=1 as=0.2618p ad=0.2618p ps=2.22u pd=2.22u
-xrsln sln vss vss rhigh w=0.5u l=12.1u
+xrtn vdd stn vss rhigh w=0.5u l=2.47u
+xmtn tn vbp stn vdd sg13_lv_pmos w=8.76u l=2.5u ng=6 as=1.752p ad=1.752p ps=13.34u pd=13.34u
+xmin bon senn tn tn sg13_lv_pmos w=6u l=1u ng=3 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+xmrn vss ref tn tn sg13_lv_pmos w=3u l=1u ng=3 as=0.6p ad=0.6p ps=4.7u pd=4.7u
+xmln bon vbl sln vss sg13_lv_nmos w=3u l=1u ng=3 as=0.6p ad=0.6p ps=4.7u pd=4.7u
+xrsln sln vss vss rhigh w=0.5u l=19.92u
 
 * gate chopper, long transmission gates because short switches are off at the cascode gate level at ss and 1.08 V
 xmgpa bop ch ga vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

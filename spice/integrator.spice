@@ -82,6 +82,11 @@ xsb vo nb sb sbb vmid vss integrator_tg
 * larger channel charge at the vc2 level (at the sampling switches' sizes vc2 jumped 12 mv at each opening)
 xta na vc2 tr trb vmid vss integrator_tg wn=1.2u wp=0.6u
 xtb nb vc2 tr trb vmid vss integrator_tg wn=1.2u wp=0.6u
+* dummy on vc2 with its drain and source tied, one switch's width on the opposite phase, so that it takes
+* back the channel and overlap charge that the two transfer switches leave on vc2 as they open: without it
+* vc2 fell about 2 mV at each opening and sat that much higher during the transfer quarter, which ran the
+* ring about 1 % fast in one quarter of each drive period and moved the lock -0.3 to -0.5 % (design notes)
+xtd vc2 vc2 trb tr vmid vss integrator_tg wn=1.2u wp=0.6u
 
 * notch phases
 * sa while q0 and not q1, sb while q1 and not q0, tr while neither and during the preset
