@@ -402,3 +402,9 @@ that has not been made yet is marked so.
      - lock at allowed corners
      - Base a ninth of the supply on rsil; pair tail half of it.
      - ``make crossings``.
+   * - 55
+     - At -40 C the lock settled 1.1 % below 4 f0: buffer input impedance, and VC2's transfer
+       step.
+     - lock at allowed corners
+     - Boosters with triple tails, tracking loads; dummy switch on VC2.
+     - ``make crossings-lock``.

@@ -48,14 +48,14 @@ xmpc vbc vbc spc vdd sg13_lv_pmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.9
 xrpd vdd spd vss rhigh w=0.5u l=15.42u
 xmpd vbl vbp spd vdd sg13_lv_pmos w=1.46u l=2.5u ng=1 as=0.4964p ad=0.4964p ps=3.6u pd=3.6u
 xmld vbl vbl sld vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 60 um a finger, about 65 mV at ss_cold and 160 mV at ff_hot, three times the load's output resistance
-* against no degeneration; more (90 um) took the load out of saturation at ff_hot
+* 60 um a finger, about 65 mV at ss_cold and 160 mV at ff_hot, which raises the load's output resistance
+* about 2.8 times at ss_cold (1 + gm r at its operating point); 90 um took the load out of saturation at ff_hot
 xrld sld vss vss rhigh w=0.5u l=60u
 
 * booster p, tail of six mirror fingers (the resistor lengths hold the per-finger resistance with the
 * contact ends counted), three times the pair's transconductance for three times the bandwidth, so that
 * the booster's gain at the drive frequency holds the buffer's input impedance down (unity gain 14 to
-* 27 MHz over the crossings with 58 degrees or more of margin)
+* 31 MHz over the crossings with 58 degrees or more of margin)
 xrtp vdd stp vss rhigh w=0.5u l=2.47u
 xmtp tp vbp stp vdd sg13_lv_pmos w=8.76u l=2.5u ng=6 as=1.752p ad=1.752p ps=13.34u pd=13.34u
 * pair sized for a source-gate drop above the cascode's gate-source drop, three 2 um fingers at the

@@ -38,33 +38,30 @@ core rail on vdd and vss.
 
 ## Results
 
-With f0 taken from the bridge alone, the whole sensor locks from enable at tt and ff_hot, with the
-counter under d_cosim. At ss_cold it settles at 0.98726 of four times the bridge's own centre,
-outside lock_ratio's 1 %, because the current buffer's input impedance pulls the lock about 0.77 %
-below that centre (pending: lock_ratio, code, lock_time). The fully steered ring passes four times
-the bridge's own centre both ways at every crossing of supply and temperature (section Crossings),
-but the sensor fails to lock within 1 % with typical devices at -40 C and 1.32 V and with fast
-devices at -40 C: the loop settles 1.1 to 1.2 % below it there, for the same reason as at ss_cold
-(pending: crossings_lock). The integrator is active: a class-AB amplifier holds VC1 at rep, the replica of the buffer's mirror diode, with the
-80 pF from VC1 to its output, and the notch samples that output. Its preset holds until the second
-notch transfer after ready. The buffer's boosters have current-source loads and a tail that does not
-follow the rail.
+With f0 taken from the bridge alone, the whole sensor locks from enable within 1 % of four times the
+bridge's own centre at tt, ss_cold and ff_hot, with the counter under d_cosim, and at the -40 C
+crossings that have run closed loop (section Crossings). The current buffer's input impedance still
+pulls the buffer-loaded centre 0.14 to 0.40 % below the bridge's own at the three corners
+(loaded_centre, commit c7bae0e), which leaves ss_cold the least margin (0.99294). The integrator is active: a class-AB amplifier holds VC1 at rep, the
+replica of the buffer's mirror diode, with the 80 pF from VC1 to its output, and the notch samples
+that output, with a dummy switch on VC2 that takes back the transfer switches' charge. Its preset
+holds until the second notch transfer after ready. The buffer's boosters have current-source loads
+biased from a copy of their own tail, and a tail that does not follow the rail.
 
 | Corner | Lock, us after EN (EN 2 us after the rail steps up from zero) | Ring over 4 f0 of the bridge alone | Code ratio | Legs after CH1, degrees | VC1, V | Supply, uW | CPU-s a simulated us |
 |---|---|---|---|---|---|---|---|
-| tt | 95.88 | 0.99243 | 0.99179 | 50.3, 90.1, 129.8 | 0.703 | 29.10 | 43.0 |
-| ss_cold | none, outside the band | 0.98726 | 0.98689 | 50.3, 90.2, 129.8 | 0.540 | 22.46 | 64.3 |
-| ff_hot | 63.93 | 0.99655 | 0.99548 | 50.3, 90.3, 130.1 | 0.846 | 50.66 | 28.3 |
+| tt | 44.23 | 0.99650 | 0.99527 | 50.08, 90.07, 130.06 | 0.702 | 34.45 | 43.0 |
+| ss_cold | 32.33 | 0.99294 | 0.99558 | 50.15, 90.12, 130.09 | 0.541 | 26.20 | 64.3 |
+| ff_hot | 68.53 | 0.99922 | 0.99829 | 50.21, 90.29, 130.34 | 0.846 | 60.52 | 28.3 |
 
 These come from `signoff sim signoff/kitwienfll.toml lock --corner CORNER --samples 0` on the
-circuit of commit 0e60772 (runs of 100, 68 and 133 us; the ring over 4 f0 is the mean over the
+circuit of commit c7bae0e (runs of 100, 68 and 133 us; the ring over 4 f0 is the mean over the
 counter's last full window, and the code ratio is that window's count against 36 f0 times the
-window). f0 is the centre of the bridge alone, its legs driven in phase into a virtual ground, from
-its AC run at the same corner. At tt the loop settles towards 0.9922 of 4 f0 with a time constant
-of about 10 us and stays inside the band only from 95.88 us; at ff_hot lock comes 63.93 us after EN
-(pending: start_kick). Lock from EN raised on a settled rail has not run on this circuit, nor has
-the 300 us run of `make lock`. The CI run of commit 4aeea96 on a fresh clone gave the same lock
-figures; the CPU column is that run's.
+window, which resolves one count in 229 to 355). f0 is the centre of the bridge alone, its legs
+driven in phase into a virtual ground, from its AC run at the same corner. At ss_cold the ring is
+still rising by about 0.05 % through the last window (design notes). Lock from EN raised on a
+settled rail has not run on this circuit, nor has the 300 us run of `make lock`. The CPU column is
+the CI run of commit 4aeea96, on the circuit before this one.
 
 The supply row is not met yet. The supply bench in CI finds the open-loop detector's zero at each
 supply end and prints it (openloop_delta_c), and prints no locked frequency, because the closed loop
@@ -78,8 +75,11 @@ figures in both), against -0.40, -0.61,
 7d3116b). The bias cell's outputs hold within 0.42 to 0.71 % over the rail at the three corners and
 the crossed ones (bias_dc, helper runs on the cell of commit 483cc72).
 
-boost_pm and resolution hold with the new boosters: 76.4 to 77.6 degrees and 3.07 to 3.53 mK (CI run
-of commit 4aeea96), against 88 degrees and 2.93 to 3.31 mK before. The integrator amplifier's loop
+boost_pm and resolution hold with the boosters of commit c7bae0e: 58.7, 58.9 and 60.4 degrees at tt,
+ss_cold and ff_hot and 58.1 or more at the twelve crossings and tt_cold_nom (`signoff sim` of the
+boost bench under signoff/kitwienfll.toml and benches/crossings.toml), and 2.85 mK at tt (`signoff sim
+signoff/kitwienfll.toml noise --corner tt --samples 0`), against 76.4 to 77.6 degrees and 3.07 to
+3.53 mK on the boosters before (CI run of commit 4aeea96). The integrator amplifier's loop
 has 73.5 to 74.4 degrees of margin at the three corners (`make integrator-margin` in the same CI run).
 The start bench's short cases settle within 4.93 us at tt and 4.31 us at ss_cold; at ff_hot the ring
 enters its band less than 2 us before the end of the zero-current start and the 10 us ramp, because
@@ -135,9 +135,9 @@ the legs' phases after CH1. At tt it costs about 3.4 CPU-hours, so it runs outsi
 benches/long.toml, which lengthens every run limit four times. In CI the same bench runs from EN at
 2 us to 68 us at ss_cold (REF_CLK 1 MHz, TCONV 4), 100 us at tt (1 MHz, TCONV 5) and 133 us at
 ff_hot (0.5 MHz, TCONV 5), and reads the code over the last full window, each holding at least 230
-clk9 counts. These ends were set for a lock 38 to 57 us after EN; on this circuit tt's last
-window (66 to 98 us) closes before the 95.88 us lock time the bench prints, with the ring within
-0.15 % of its final level through it (pending: start_kick, cpu).
+clk9 counts. These ends were set for a lock 38 to 57 us after EN; on the circuit of commit c7bae0e
+lock comes 32.33 us after EN at ss_cold and 44.23 us at tt, before their last windows, and 68.53 us
+at ff_hot, 2.5 us into its last window (66 to 130 us) (pending: start_kick, cpu).
 
 The supply bench runs the whole sensor closed loop at 1.08 and at 1.32 V, each end started from the
 open-loop detector's zero (VC2 at the level that gives the ring that frequency), and takes the
@@ -152,7 +152,7 @@ the twelve crossings of supply and temperature with tt, ss and ff devices and th
 one's corner (benches/crossings.toml), prints the table of the section below and fails where the
 ring steered down does not run below 0.90 of 4 f0, steered up above 1.10, or at its balance within
 0.90 to 1.10. `make crossings-lock CROSSING=tt_cold_high` runs the lock bench at one crossing for
-120 us.
+120 us; benches/crossings.toml also holds tt_cold_nom, typical devices at -40 C and 1.2 V, for it.
 `make noise TEMP=27` prints the resolution estimate,
 which is an estimate from .noise with the choppers static. `make counter` synthesises the counter
 with Yosys; routing it through the stock OpenROAD flow is not built yet. `make start-ramp` runs the
@@ -194,11 +194,14 @@ reach: missed at tt_cold_low, ss_cold_high, ss_hot_low, ff_hot_high
 
 From `make crossings` on the circuit of commit 0e60772 (a worktree of commit 7cf3386 with that
 commit's spice/ring.spice), which fails on the four balance misses (pending: ring_range_crossed).
-The steered ring passes 4 f0 with margin both ways at every crossing. In the lock bench the loop
-settles at about 0.988 of 4 f0 at tt_cold_high and ff_cold_high (`make crossings-lock`), and in a
-hand run of the ff_cold_low deck without the counter at 0.989, because the lock bench at ff_cold_low
-stopped at 5.05 us with 'timestep too small' (design notes); the other nine crossings have not run
-closed loop (pending: crossings_lock).
+The steered ring passes 4 f0 with margin both ways at every crossing. In the lock bench on the
+circuit of commit c7bae0e (`make crossings-lock CROSSING=NAME`, 120 us runs) the loop locks within
+the band at every -40 C crossing that ran to its end: 0.99436 of 4 f0 at tt_cold_low (40.76 us
+after EN), 0.99434 at tt_cold_high (32.73 us), 0.9981 at ff_cold_low (51.6 us) and 0.99641 at
+ff_cold_high (48.88 us), and at typical devices, -40 C and 1.2 V (tt_cold_nom) 0.99454 (35.35 us);
+ss_cold_low is the CI corner ss_cold above. At ss_cold_high the run stopped at 13.34 us with
+'timestep too small' (design notes). The six crossings at 125 C have not run closed loop (pending:
+crossings_lock).
 
 ## Crossed corners
 
@@ -206,35 +209,36 @@ At the crossed corners the ring's balance sits at 1.112 and 1.066 of four times 
 centre at ss_hot (1.08 and 1.32 V, 617.4 kHz) and at 1.051 and 1.009 at ff_cold (1597.3 kHz), and
 fully steered it runs at 0.56 to 0.66 and 1.49 to 1.62 of it (`signoff sim benches/crossed.toml
 ring_reach --corner ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high --samples 0` on the circuit of
-commit 0e60772). The buffer's PMOS cascodes sit 16 to 49 mV short of saturation at ss_hot and its
-mirror 13 to 29 mV at ff_cold (pending: cb_headroom). The bias cell holds its outputs within 0.70 %
-over the rail there, and the booster and integrator loops keep 76 and 70 degrees of margin or more.
+commit 0e60772). On the circuit of commit c7bae0e (`make crossed`, table below) the buffer's PMOS
+cascodes sit 15 to 49 mV short of saturation at ss_hot and its mirror 14 to 29 mV at ff_cold
+(pending: cb_headroom), the boosters keep 3.0 mV of saturation margin or more (3.0 to 3.5 mV at
+ss_hot_low), and the booster and integrator loops keep 58.8 and 70.5 degrees of margin or more.
 
 <!-- crossed:begin -->
 | Bench | Corner | Figures |
 |---|---|---|
-| boost | ss_hot_low | ugf_p=8.1105e+06, ph_p=-100.99, a0_db_p=18.801, pole_p=1.0137e+06, ugf_n=8.6806e+06, ph_n=-96.826, a0_db_n=17.535, pole_n=1.3461e+06, ib_ua=0.7425, a0_p=8.7106, pm_p=79.005, a0_n=7.529, pm_n=83.174, pm_deg=79.005 |
-| boost | ss_hot_high | ugf_p=8.817e+06, ph_p=-102.34, a0_db_p=19.706, pole_p=1.0045e+06, ugf_n=9.4379e+06, ph_n=-98.083, a0_db_n=18.741, pole_n=1.2545e+06, ib_ua=0.74768, a0_p=9.6671, pm_p=77.659, a0_n=8.6505, pm_n=81.917, pm_deg=77.659 |
-| boost | ff_cold_low | ugf_p=9.3361e+06, ph_p=-103.18, a0_db_p=21.333, pole_p=9.0008e+05, ugf_n=1.0207e+07, ph_n=-99.474, a0_db_n=20.817, pole_n=1.0398e+06, ib_ua=0.46408, a0_p=11.658, pm_p=76.823, a0_n=10.986, pm_n=80.526, pm_deg=76.823 |
-| boost | ff_cold_high | ugf_p=9.7692e+06, ph_p=-103.6, a0_db_p=21.552, pole_p=9.2168e+05, ugf_n=1.0648e+07, ph_n=-99.899, a0_db_n=21.167, pole_n=1.0317e+06, ib_ua=0.46645, a0_p=11.956, pm_p=76.405, a0_n=11.438, pm_n=80.101, pm_deg=76.405 |
-| bias_dc | ss_hot_low | standby_ua=3.861, vmid_v=0.5754, preset_kohm=5043.4, icb=7.425e-07, iring=7.4596e-07, iint=2.9439e-07, ibcb_ua=0.7425, ibring_ua=0.74596, ibint_ua=0.29439, icb_low=7.425e-07, icb_high=7.4768e-07, iring_low=7.4596e-07, iring_high=7.5116e-07, iint_low=2.9439e-07, iint_high=2.9647e-07, core_low=0.059278, core_high=0.059663, ibcb_low_ua=0.7425, ibcb_high_ua=0.74768, ibcb_supply_pct=0.69791, ibring_low_ua=0.74596, ibring_high_ua=0.75116, ibring_supply_pct=0.69729, ibint_low_ua=0.29439, ibint_high_ua=0.29647, ibint_supply_pct=0.70402, core_supply_pct=0.64965, ready_low=8.9719e-07, ready_t=3.1676e-05, ready_us=1.5758 and 5 more |
-| bias_dc | ss_hot_high | standby_ua=4.4925, vmid_v=0.79132, preset_kohm=5057, icb=7.4768e-07, iring=7.5116e-07, iint=2.9647e-07, ibcb_ua=0.74768, ibring_ua=0.75116, ibint_ua=0.29647, icb_low=7.425e-07, icb_high=7.4768e-07, iring_low=7.4596e-07, iring_high=7.5116e-07, iint_low=2.9439e-07, iint_high=2.9647e-07, core_low=0.059278, core_high=0.059663, ibcb_low_ua=0.7425, ibcb_high_ua=0.74768, ibcb_supply_pct=0.69791, ibring_low_ua=0.74596, ibring_high_ua=0.75116, ibring_supply_pct=0.69729, ibint_low_ua=0.29439, ibint_high_ua=0.29647, ibint_supply_pct=0.70402, core_supply_pct=0.64965, ready_low=7.8039e-07, ready_t=3.2098e-05, ready_us=1.9983 and 5 more |
-| bias_dc | ff_cold_low | standby_ua=4.3591, vmid_v=0.64695, preset_kohm=5876.2, icb=4.6408e-07, iring=4.8616e-07, iint=1.8064e-07, ibcb_ua=0.46408, ibring_ua=0.48616, ibint_ua=0.18064, icb_low=4.6408e-07, icb_high=4.6645e-07, iring_low=4.8616e-07, iring_high=4.8859e-07, iint_low=1.8064e-07, iint_high=1.8156e-07, core_low=0.032979, core_high=0.033131, ibcb_low_ua=0.46408, ibcb_high_ua=0.46645, ibcb_supply_pct=0.5095, ibring_low_ua=0.48616, ibring_high_ua=0.48859, ibring_supply_pct=0.49958, ibint_low_ua=0.18064, ibint_high_ua=0.18156, ibint_supply_pct=0.50592, core_supply_pct=0.462, ready_low=3.9357e-08, ready_t=3.1607e-05, ready_us=1.5071 and 5 more |
-| bias_dc | ff_cold_high | standby_ua=5.3902, vmid_v=0.87093, preset_kohm=5992.7, icb=4.6645e-07, iring=4.8859e-07, iint=1.8156e-07, ibcb_ua=0.46645, ibring_ua=0.48859, ibint_ua=0.18156, icb_low=4.6408e-07, icb_high=4.6645e-07, iring_low=4.8616e-07, iring_high=4.8859e-07, iint_low=1.8064e-07, iint_high=1.8156e-07, core_low=0.032979, core_high=0.033131, ibcb_low_ua=0.46408, ibcb_high_ua=0.46645, ibcb_supply_pct=0.5095, ibring_low_ua=0.48616, ibring_high_ua=0.48859, ibring_supply_pct=0.49958, ibint_low_ua=0.18064, ibint_high_ua=0.18156, ibint_supply_pct=0.50592, core_supply_pct=0.462, ready_low=5.1342e-08, ready_t=3.2024e-05, ready_us=1.9244 and 5 more |
-| cb_dc | ss_hot_low | vbridge_max=0.26812, vbridge_min=0.2652, vdio_min=0.48718, sat_sink_p=0.065582, sat_sink_n=0.065543, sat_casc_a=0.067707, sat_casc_b=0.061549, sat_mir_1=0.034256, sat_mir_2=0.032102, sat_pcas_x=-0.015579, sat_pcas_o=-0.028947, sat_boost_p=0.0052261, sat_boost_n=0.0048185, idd_ua=21.376, ib_ua=0.7425, vdio=0.52573, vrep=0.53152, ron_ch1=490.11, vc1_low=0.48152, vc1_high=0.58152 |
-| cb_dc | ss_hot_high | vbridge_max=0.27441, vbridge_min=0.27193, vdio_min=0.72677, sat_sink_p=0.071846, sat_sink_n=0.071816, sat_casc_a=0.30464, sat_casc_b=0.2975, sat_mir_1=0.07121, sat_mir_2=0.067886, sat_pcas_x=-0.036043, sat_pcas_o=-0.048948, sat_boost_p=0.020461, sat_boost_n=0.020112, idd_ua=21.683, ib_ua=0.74768, vdio=0.76477, vrep=0.77009, ron_ch1=267.87, vc1_low=0.72009, vc1_high=0.82009 |
-| cb_dc | ff_cold_low | vbridge_max=0.14524, vbridge_min=0.14316, vdio_min=0.59364, sat_sink_p=0.02728, sat_sink_n=0.027267, sat_casc_a=0.3574, sat_casc_b=0.35161, sat_mir_1=-0.027919, sat_mir_2=-0.028884, sat_pcas_x=0.13469, sat_pcas_o=0.1217, sat_boost_p=0.046637, sat_boost_n=0.04646, idd_ua=12.549, ib_ua=0.46408, vdio=0.63197, vrep=0.63825, ron_ch1=221.27, vc1_low=0.58825, vc1_high=0.68825 |
-| cb_dc | ff_cold_high | vbridge_max=0.14835, vbridge_min=0.14641, vdio_min=0.83498, sat_sink_p=0.030352, sat_sink_n=0.03034, sat_casc_a=0.59655, sat_casc_b=0.58879, sat_mir_1=-0.013149, sat_mir_2=-0.014183, sat_pcas_x=0.12329, sat_pcas_o=0.11049, sat_boost_p=0.053071, sat_boost_n=0.052899, idd_ua=12.701, ib_ua=0.46645, vdio=0.87188, vrep=0.87758, ron_ch1=150.31, vc1_low=0.82758, vc1_high=0.92758 |
-| ring_range | ss_hot_low | t1=3.8242e-06..4.8691e-06, t2=7.3718e-06..1.0491e-05, t3=4.3982e-06, idd=-1.9252e-06, vm=0.5386, vp=0.53064, f_bal=6.8677e+05, f_m50mv=5.3366e+05, f_m25mv=6.0338e+05, f_p25mv=7.7176e+05, f_p50mv=8.4564e+05, steer_m50_pct=-22.295, steer_p50_pct=23.133, gain_per_v=4.9036, sign=1, idd_ua=1.9252, vmid_rep_mv=7.965, edges=0.9967, supply_pct=-4.1467 |
-| ring_range | ss_hot_high | t1=3.893e-06..4.9858e-06, t2=7.586e-06..1.0858e-05, t3=4.4929e-06, idd=-2.6272e-06, vm=0.77056, vp=0.76731, f_bal=6.5829e+05, f_m50mv=5.1084e+05, f_m25mv=5.7783e+05, f_p25mv=7.4061e+05, f_p50mv=8.1236e+05, steer_m50_pct=-22.399, steer_p50_pct=23.404, gain_per_v=4.9455, sign=1, idd_ua=2.6272, vmid_rep_mv=3.2452, edges=0.9966, supply_pct=-4.1467 |
-| ring_range | ff_cold_low | t1=2.6881e-06..3.3706e-06, t2=4.016e-06..6.0589e-06, t3=2.9888e-06, idd=-3.8062e-06, vm=0.63764, vp=0.63672, f_bal=1.6792e+06, f_m50mv=1.1159e+06, f_m25mv=1.3384e+06, f_p25mv=2.0251e+06, f_p50mv=2.2592e+06, steer_m50_pct=-33.543, steer_p50_pct=34.541, gain_per_v=8.1788, sign=1, idd_ua=3.8062, vmid_rep_mv=0.9139, edges=0.99497, supply_pct=-3.9979 |
-| ring_range | ff_cold_high | t1=2.7124e-06..3.4265e-06, t2=4.0906e-06..6.2346e-06, t3=3.0266e-06, idd=-5.3459e-06, vm=0.87058, vp=0.87288, f_bal=1.6121e+06, f_m50mv=1.0684e+06, f_m25mv=1.2833e+06, f_p25mv=1.9477e+06, f_p50mv=2.1767e+06, steer_m50_pct=-33.727, steer_p50_pct=35.026, gain_per_v=8.2434, sign=1, idd_ua=5.3459, vmid_rep_mv=-2.2961, edges=0.99303, supply_pct=-3.9979 |
-| integrator | ss_hot_low | idd_ua=1.2076, icb_ua=0.00025775, vc1_op=0.53239, rep_v=0.53062, vmid_v=0.54151, tail_v=0.34265, x_v=0.70571, d1_v=0.67507, ib_v=0.22454, y_ib_mv=-8.3159e-05, ugf_hz=7.6077e+05, ph_ugf=-103.39, a_1k_db=57.699, a_fdrv_db=10.128, pm_deg=76.612, vc1_max=0.058381, vc1_min=-0.090404, vc1_avg=-0.010803, vc1_rest=0.0017246, vo_max=0.68641, vo_min=0.45448, vc1_exc_mv=79.601, vc1_rep_mv=1.7246, vc1_rep_sq_mv=-10.803, half_max=0.035496, half_min=-0.044664, half_avg=-0.0025013, vc1_exc_half_mv=42.163, leak_vc1_pa=30.802, leak_vc2_pa=-26.085 and 1 more |
-| integrator | ss_hot_high | idd_ua=1.402, icb_ua=0.00014924, vc1_op=0.76931, rep_v=0.76731, vmid_v=0.77392, tail_v=0.54953, x_v=0.9365, d1_v=0.90342, ib_v=0.22491, y_ib_mv=-7.0825e-06, ugf_hz=9.2938e+05, ph_ugf=-104.38, a_1k_db=57.383, a_fdrv_db=11.922, pm_deg=75.618, vc1_max=0.051672, vc1_min=-0.073488, vc1_avg=-0.0073198, vc1_rest=0.0019462, vo_max=0.91725, vo_min=0.70509, vc1_exc_mv=66.168, vc1_rep_mv=1.9462, vc1_rep_sq_mv=-7.3198, half_max=0.031091, half_min=-0.036932, half_avg=-0.0013253, vc1_exc_half_mv=35.607, leak_vc1_pa=30.889, leak_vc2_pa=-28.781 and 1 more |
-| integrator | ff_cold_low | idd_ua=0.74562, icb_ua=0.00017915, vc1_op=0.63729, rep_v=0.63672, vmid_v=0.64014, tail_v=0.39954, x_v=0.72168, d1_v=0.7113, ib_v=0.23665, y_ib_mv=-0.00012966, ugf_hz=1.0709e+06, ph_ugf=-107.32, a_1k_db=65.996, a_fdrv_db=13.561, pm_deg=72.677, vc1_max=0.055325, vc1_min=-0.11883, vc1_avg=-0.021367, vc1_rest=0.00039793, vo_max=0.81582, vo_min=0.54006, vc1_exc_mv=97.466, vc1_rep_mv=0.39793, vc1_rep_sq_mv=-21.367, half_max=0.030754, half_min=-0.044444, half_avg=-0.0047965, vc1_exc_half_mv=39.648, leak_vc1_pa=-0.046074, leak_vc2_pa=-4.7162 and 1 more |
-| integrator | ff_cold_high | idd_ua=0.8779, icb_ua=6.3844e-05, vc1_op=0.8736, rep_v=0.87288, vmid_v=0.87329, tail_v=0.61111, x_v=0.95617, d1_v=0.9438, ib_v=0.2368, y_ib_mv=0.00026411, ugf_hz=1.356e+06, ph_ugf=-109.42, a_1k_db=64.512, a_fdrv_db=15.733, pm_deg=70.584, vc1_max=0.04752, vc1_min=-0.079723, vc1_avg=-0.011391, vc1_rest=0.00049068, vo_max=1.0447, vo_min=0.80635, vc1_exc_mv=68.332, vc1_rep_mv=0.49068, vc1_rep_sq_mv=-11.391, half_max=0.026518, half_min=-0.035074, half_avg=-0.0033203, vc1_exc_half_mv=31.754, leak_vc1_pa=-0.22082, leak_vc2_pa=-15.151 and 1 more |
+| boost | ss_hot_low | ugf_p=1.8389e+07, ph_p=-119.04, a0_db_p=21.95, pole_p=1.8413e+06, ugf_n=2.1035e+07, ph_n=-115.34, a0_db_n=20.693, pole_n=2.4004e+06, ib_ua=0.7425, a0_p=12.517, pm_p=60.964, a0_n=10.83, pm_n=64.658, pm_deg=60.964 |
+| boost | ss_hot_high | ugf_p=1.9867e+07, ph_p=-120.09, a0_db_p=23.158, pole_p=1.7697e+06, ugf_n=2.2725e+07, ph_n=-116.56, a0_db_n=22.197, pole_n=2.1709e+06, ib_ua=0.74768, a0_p=14.384, pm_p=59.912, a0_n=12.878, pm_n=63.444, pm_deg=59.912 |
+| boost | ff_cold_low | ugf_p=2.0925e+07, ph_p=-120.67, a0_db_p=25.72, pole_p=1.4542e+06, ugf_n=2.4258e+07, ph_n=-118.37, a0_db_n=25.209, pole_n=1.6581e+06, ib_ua=0.46408, a0_p=19.319, pm_p=59.332, a0_n=18.215, pm_n=61.631, pm_deg=59.332 |
+| boost | ff_cold_high | ugf_p=2.1885e+07, ph_p=-121.19, a0_db_p=25.99, pole_p=1.4832e+06, ugf_n=2.5244e+07, ph_n=-118.85, a0_db_n=25.608, pole_n=1.6425e+06, ib_ua=0.46645, a0_p=19.929, pm_p=58.814, a0_n=19.073, pm_n=61.155, pm_deg=58.814 |
+| bias_dc | ss_hot_low | standby_ua=3.8777, vmid_v=0.57548, preset_kohm=5043.4, icb=7.425e-07, iring=7.4596e-07, iint=2.9439e-07, ibcb_ua=0.7425, ibring_ua=0.74596, ibint_ua=0.29439, icb_low=7.425e-07, icb_high=7.4768e-07, iring_low=7.4596e-07, iring_high=7.5116e-07, iint_low=2.9439e-07, iint_high=2.9647e-07, core_low=0.059278, core_high=0.059663, ibcb_low_ua=0.7425, ibcb_high_ua=0.74768, ibcb_supply_pct=0.69791, ibring_low_ua=0.74596, ibring_high_ua=0.75116, ibring_supply_pct=0.69729, ibint_low_ua=0.29439, ibint_high_ua=0.29647, ibint_supply_pct=0.70402, core_supply_pct=0.64965, ready_low=8.9719e-07, ready_t=3.1676e-05, ready_us=1.5758 and 5 more |
+| bias_dc | ss_hot_high | standby_ua=4.5099, vmid_v=0.79139, preset_kohm=5057, icb=7.4768e-07, iring=7.5116e-07, iint=2.9647e-07, ibcb_ua=0.74768, ibring_ua=0.75116, ibint_ua=0.29647, icb_low=7.425e-07, icb_high=7.4768e-07, iring_low=7.4596e-07, iring_high=7.5116e-07, iint_low=2.9439e-07, iint_high=2.9647e-07, core_low=0.059278, core_high=0.059663, ibcb_low_ua=0.7425, ibcb_high_ua=0.74768, ibcb_supply_pct=0.69791, ibring_low_ua=0.74596, ibring_high_ua=0.75116, ibring_supply_pct=0.69729, ibint_low_ua=0.29439, ibint_high_ua=0.29647, ibint_supply_pct=0.70402, core_supply_pct=0.64965, ready_low=7.8039e-07, ready_t=3.2098e-05, ready_us=1.9983 and 5 more |
+| bias_dc | ff_cold_low | standby_ua=4.3598, vmid_v=0.64695, preset_kohm=5876.2, icb=4.6408e-07, iring=4.8616e-07, iint=1.8064e-07, ibcb_ua=0.46408, ibring_ua=0.48616, ibint_ua=0.18064, icb_low=4.6408e-07, icb_high=4.6645e-07, iring_low=4.8616e-07, iring_high=4.8859e-07, iint_low=1.8064e-07, iint_high=1.8156e-07, core_low=0.032979, core_high=0.033131, ibcb_low_ua=0.46408, ibcb_high_ua=0.46645, ibcb_supply_pct=0.50952, ibring_low_ua=0.48616, ibring_high_ua=0.48859, ibring_supply_pct=0.49958, ibint_low_ua=0.18064, ibint_high_ua=0.18156, ibint_supply_pct=0.50592, core_supply_pct=0.462, ready_low=3.9357e-08, ready_t=3.1607e-05, ready_us=1.5071 and 5 more |
+| bias_dc | ff_cold_high | standby_ua=5.3915, vmid_v=0.87094, preset_kohm=5992.7, icb=4.6645e-07, iring=4.8859e-07, iint=1.8156e-07, ibcb_ua=0.46645, ibring_ua=0.48859, ibint_ua=0.18156, icb_low=4.6408e-07, icb_high=4.6645e-07, iring_low=4.8616e-07, iring_high=4.8859e-07, iint_low=1.8064e-07, iint_high=1.8156e-07, core_low=0.032979, core_high=0.033131, ibcb_low_ua=0.46408, ibcb_high_ua=0.46645, ibcb_supply_pct=0.5095, ibring_low_ua=0.48616, ibring_high_ua=0.48859, ibring_supply_pct=0.49958, ibint_low_ua=0.18064, ibint_high_ua=0.18156, ibint_supply_pct=0.50592, core_supply_pct=0.462, ready_low=5.1342e-08, ready_t=3.2024e-05, ready_us=1.9244 and 5 more |
+| cb_dc | ss_hot_low | vbridge_max=0.27102, vbridge_min=0.26892, vdio_min=0.48692, sat_sink_p=0.069254, sat_sink_n=0.069224, sat_casc_a=0.063596, sat_casc_b=0.057401, sat_mir_1=0.033979, sat_mir_2=0.031833, sat_pcas_x=-0.015275, sat_pcas_o=-0.028629, sat_boost_p=0.003465, sat_boost_n=0.0030475, idd_ua=27.637, ib_ua=0.7425, vdio=0.52548, vrep=0.53124, ron_ch1=496.99, vc1_low=0.48124, vc1_high=0.58124 |
+| cb_dc | ss_hot_high | vbridge_max=0.27572, vbridge_min=0.274, vdio_min=0.72663, sat_sink_p=0.073881, sat_sink_n=0.07386, sat_casc_a=0.30241, sat_casc_b=0.29525, sat_mir_1=0.071065, sat_mir_2=0.06775, sat_pcas_x=-0.035911, sat_pcas_o=-0.048806, sat_boost_p=0.019639, sat_boost_n=0.019284, idd_ua=28.056, ib_ua=0.74768, vdio=0.76464, vrep=0.76995, ron_ch1=268.85, vc1_low=0.71995, vc1_high=0.81995 |
+| cb_dc | ff_cold_low | vbridge_max=0.1522, vbridge_min=0.15091, vdio_min=0.59318, sat_sink_p=0.034958, sat_sink_n=0.03495, sat_casc_a=0.34912, sat_casc_b=0.34322, sat_mir_1=-0.028366, sat_mir_2=-0.029329, sat_pcas_x=0.13541, sat_pcas_o=0.1226, sat_boost_p=0.043324, sat_boost_n=0.04314, idd_ua=16.343, ib_ua=0.46408, vdio=0.63151, vrep=0.63765, ron_ch1=225.71, vc1_low=0.58765, vc1_high=0.68765 |
+| cb_dc | ff_cold_high | vbridge_max=0.15437, vbridge_min=0.15318, vdio_min=0.8346, sat_sink_p=0.037054, sat_sink_n=0.037047, sat_casc_a=0.58938, sat_casc_b=0.58151, sat_mir_1=-0.013517, sat_mir_2=-0.014548, sat_pcas_x=0.12391, sat_pcas_o=0.11122, sat_boost_p=0.050269, sat_boost_n=0.050091, idd_ua=16.55, ib_ua=0.46645, vdio=0.87149, vrep=0.87708, ron_ch1=151.69, vc1_low=0.82708, vc1_high=0.92708 |
+| ring_range | ss_hot_low | t1=3.8241e-06..4.8691e-06, t2=7.3717e-06..1.0491e-05, t3=4.3982e-06, idd=-1.9252e-06, vm=0.53834, vp=0.53036, f_bal=6.8678e+05, f_m50mv=5.3364e+05, f_m25mv=6.0337e+05, f_p25mv=7.7176e+05, f_p50mv=8.4565e+05, steer_m50_pct=-22.297, steer_p50_pct=23.133, gain_per_v=4.9036, sign=1, idd_ua=1.9252, vmid_rep_mv=7.978, edges=0.99666, supply_pct=-4.147 |
+| ring_range | ss_hot_high | t1=3.893e-06..4.9846e-06, t2=7.5859e-06..1.0857e-05, t3=4.4928e-06, idd=-2.6273e-06, vm=0.77043, vp=0.76718, f_bal=6.583e+05, f_m50mv=5.1086e+05, f_m25mv=5.7782e+05, f_p25mv=7.406e+05, f_p50mv=8.1237e+05, steer_m50_pct=-22.397, steer_p50_pct=23.405, gain_per_v=4.9454, sign=1, idd_ua=2.6273, vmid_rep_mv=3.251, edges=0.99601, supply_pct=-4.147 |
+| ring_range | ff_cold_low | t1=2.688e-06..3.3706e-06, t2=4.016e-06..6.0589e-06, t3=2.9888e-06, idd=-3.8065e-06, vm=0.63708, vp=0.63614, f_bal=1.6794e+06, f_m50mv=1.1159e+06, f_m25mv=1.3385e+06, f_p25mv=2.0249e+06, f_p50mv=2.259e+06, steer_m50_pct=-33.552, steer_p50_pct=34.515, gain_per_v=8.1749, sign=1, idd_ua=3.8065, vmid_rep_mv=0.9344, edges=0.99521, supply_pct=-4.0147 |
+| ring_range | ff_cold_high | t1=2.7124e-06..3.4264e-06, t2=4.0908e-06..6.2342e-06, t3=3.0266e-06, idd=-5.3461e-06, vm=0.87012, vp=0.8724, f_bal=1.612e+06, f_m50mv=1.0684e+06, f_m25mv=1.2833e+06, f_p25mv=1.9476e+06, f_p50mv=2.1765e+06, steer_m50_pct=-33.718, steer_p50_pct=35.022, gain_per_v=8.2424, sign=1, idd_ua=5.3461, vmid_rep_mv=-2.2808, edges=0.99379, supply_pct=-4.0147 |
+| integrator | ss_hot_low | idd_ua=1.1949, icb_ua=0.21784, vc1_op=0.87451, rep_v=0.53091, vmid_v=0.54422, tail_v=0.0092548, x_v=0.009497, d1_v=0.79871, ib_v=0.22246, y_ib_mv=-27.324, ugf_hz=7.615e+05, ph_ugf=-103.42, a_1k_db=58.226, a_fdrv_db=10.136, pm_deg=76.585, vc1_max=0.055415, vc1_min=-0.077236, vc1_avg=-0.0055731, vc1_rest=0.0027053, vo_max=0.68506, vo_min=0.44586, vc1_exc_mv=71.663, vc1_rep_mv=2.7053, vc1_rep_sq_mv=-5.5731, half_max=0.032954, half_min=-0.037544, half_avg=-1.1169e-05, vc1_exc_half_mv=37.533, leak_vc1_pa=30.816, leak_vc2_pa=-30.859 and 1 more |
+| integrator | ss_hot_high | idd_ua=1.4018, icb_ua=0.00012971, vc1_op=0.76918, rep_v=0.76717, vmid_v=0.77379, tail_v=0.54942, x_v=0.93651, d1_v=0.90343, ib_v=0.22491, y_ib_mv=-7.1566e-06, ugf_hz=9.3031e+05, ph_ugf=-104.41, a_1k_db=57.804, a_fdrv_db=11.931, pm_deg=75.59, vc1_max=0.051714, vc1_min=-0.073518, vc1_avg=-0.0073232, vc1_rest=0.0019459, vo_max=0.91719, vo_min=0.70492, vc1_exc_mv=66.195, vc1_rep_mv=1.9459, vc1_rep_sq_mv=-7.3232, half_max=0.031109, half_min=-0.036946, half_avg=-0.0013266, vc1_exc_half_mv=35.62, leak_vc1_pa=30.896, leak_vc2_pa=-34.012 and 1 more |
+| integrator | ff_cold_low | idd_ua=0.74528, icb_ua=0.00016504, vc1_op=0.6367, rep_v=0.63614, vmid_v=0.63958, tail_v=0.39904, x_v=0.7217, d1_v=0.71132, ib_v=0.23665, y_ib_mv=-0.00013023, ugf_hz=1.0716e+06, ph_ugf=-107.35, a_1k_db=64.612, a_fdrv_db=13.569, pm_deg=72.654, vc1_max=0.055406, vc1_min=-0.11907, vc1_avg=-0.021428, vc1_rest=0.00039758, vo_max=0.81535, vo_min=0.53928, vc1_exc_mv=97.64, vc1_rep_mv=0.39758, vc1_rep_sq_mv=-21.428, half_max=0.030795, half_min=-0.044491, half_avg=-0.004802, vc1_exc_half_mv=39.689, leak_vc1_pa=-0.04885, leak_vc2_pa=-4.9346 and 1 more |
+| integrator | ff_cold_high | idd_ua=0.87766, icb_ua=5.9438e-05, vc1_op=0.87312, rep_v=0.8724, vmid_v=0.87283, tail_v=0.6107, x_v=0.95618, d1_v=0.94381, ib_v=0.2368, y_ib_mv=0.00026288, ugf_hz=1.3572e+06, ph_ugf=-109.45, a_1k_db=63.889, a_fdrv_db=15.743, pm_deg=70.549, vc1_max=0.04757, vc1_min=-0.079807, vc1_avg=-0.011404, vc1_rest=0.00049033, vo_max=1.0443, vo_min=0.80579, vc1_exc_mv=68.403, vc1_rep_mv=0.49033, vc1_rep_sq_mv=-11.403, half_max=0.026547, half_min=-0.035099, half_avg=-0.0033223, vc1_exc_half_mv=31.777, leak_vc1_pa=-0.21283, leak_vc2_pa=-16.346 and 1 more |
 
-From `make crossed` at commit 0e60772 on 2026-12-22, one `signoff sim` run of each bench at each crossed corner, copied by scripts/crossed_table.py.
+From `make crossed` at commit c7bae0e on 2026-12-22, one `signoff sim` run of each bench at each crossed corner, copied by scripts/crossed_table.py.
 <!-- crossed:end -->
 
 ## Tools
