@@ -796,8 +796,15 @@ last full window to 4 f0 of the bridge alone, and lock time after EN):
 
 The ff_cold_low run went through with the counter this time. At ss_cold_high the lock run stopped
 at 13.34 us with 'timestep too small' and no cause recorded, as ff_cold_low did before (note 'NaN
-iterates at divider edges'); hand runs of the same deck without the counter, and with a 10 ns
-step limit, had not finished when this was written.
+iterates at divider edges'). The same deck run by hand without the co-simulated counter (the
+adc_bridge, d_cosim and dac_bridge lines removed, lock.sp of ``make crossings-lock
+CROSSING=ss_cold_high`` on commit c7bae0e) ran to 120 us: the ring settles at 0.99397 of 4 f0 over
+88 to 120 us (0.99394 to 0.99407 over 8 us windows from 70 us on), and every ring period from
+25.05 us on lies within 1 % of 4 f0.
+With the counter kept and a 10 ns step limit in place of 20 ns (the same lock.sp, its tran line
+alone changed) it also ran to 120 us: 0.99398 over 88 to 120 us, the counter's 457 counts from 67
+to 99 us against 460.0 expected (0.99345), and every period within 1 % from 25.05 us on. Neither
+run finds the node where Newton diverges at 13.34 us with the 20 ns limit.
 
 ss_cold keeps the least margin. Its ring, counted over 4 us windows of tap 0's rising edges in that
 run's lock.raw, rose from 0.99269 at 52 to 56 us to 0.99323 at 64 to 68 us, so the CI window (50 to 66 us) reads it about 0.03 % low while it settles.

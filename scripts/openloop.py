@@ -128,7 +128,12 @@ def detector_deck(env, vdd, ring, name):
         "xint vdd 0 vdd release ibint rep vmid vc1 vc2 q0 q1 integrator",
         # plain newton from zero can meet a singular pivot at the bridge's series node, which hangs on
         # the buffer input through 270 kohm of rsil; starting the bridge outputs near the input level avoids it
-        f".nodeset v(bp)={BRIDGE_LEVEL} v(bn)={BRIDGE_LEVEL}",
+        # the series and middle nodes sit at that level too at dc: with only the outputs set, the operating
+        # point of one mismatch sample at tt failed both gmin steppings and met a singular matrix at the
+        # series node in source stepping (detector bench, tt sample 3, commit c7bae0e), and with all six set
+        # dynamic gmin stepping converged there
+        f".nodeset v(bp)={BRIDGE_LEVEL} v(bn)={BRIDGE_LEVEL} "
+        + " ".join(f"v(xbr.{node})={BRIDGE_LEVEL}" for node in ("sp", "sn", "xp", "xn")),
         # newton iterates diverge at divider edges at a looser truncation tolerance
         ".option trtol=1",
         ".control", "set num_threads=1",

@@ -199,8 +199,9 @@ circuit of commit c7bae0e (`make crossings-lock CROSSING=NAME`, 120 us runs) the
 the band at every -40 C crossing that ran to its end: 0.99436 of 4 f0 at tt_cold_low (40.76 us
 after EN), 0.99434 at tt_cold_high (32.73 us), 0.9981 at ff_cold_low (51.6 us) and 0.99641 at
 ff_cold_high (48.88 us), and at typical devices, -40 C and 1.2 V (tt_cold_nom) 0.99454 (35.35 us);
-ss_cold_low is the CI corner ss_cold above. At ss_cold_high the run stopped at 13.34 us with
-'timestep too small' (design notes). The six crossings at 125 C have not run closed loop (pending:
+ss_cold_low is the CI corner ss_cold above. At ss_cold_high the bench's run stopped at 13.34 us with
+'timestep too small'; the same deck without the co-simulated counter, run by hand, settles at
+0.99397 of 4 f0 over 88 to 120 us (design notes). The six crossings at 125 C have not run closed loop (pending:
 crossings_lock).
 
 ## Crossed corners
