@@ -97,7 +97,9 @@ commit b70bf2f, which took 1808 s (30.1 minutes) of wall time and ended SIGNOFF 
 | integrator (make integrator-margin) | about 1.5 (4.4 CPU-minutes for the three corners in a hand run of `make integrator-margin` at commit fcb96ad) | 3 |
 | noise, boost | not timed; neither prints its CPU | 3 each |
 
-The CI run of commit 4aeea96, on another host, took 62.7 to 72.9 CPU-minutes for lock runs of the
+The CI run of commit f4b7b0c, which changed documents alone, gave the same figures in 1660 s
+(27.7 minutes) of wall time, with lock runs of 26.5, 26.7 and 21.9 CPU-minutes at tt, ss_cold and
+ff_hot, detector samples of 8.6 to 9.4 and supply runs of 8.2 to 8.6. The CI run of commit 4aeea96, on another host, took 62.7 to 72.9 CPU-minutes for lock runs of the
 same length and 4590 s of wall time; on a host that slow the lock runs pass their 43-minute limit
 (pending: cpu).
 
