@@ -760,7 +760,7 @@ tt,ss_cold,ff_hot --samples 0``:
    -2340, -3956 and -1422 ppm (-3569 ppm at tt_cold_nom), loop gain 7 to 24 at 1 kHz, unity gain 14.5 to
    30.6 MHz and 58.1 degrees or more of margin over all twelve crossings and tt_cold_nom. 90 um a finger took the
    loads out of saturation at ff_hot (gain 11 there). This is the circuit of commit c7bae0e; it draws 19.15 uA at tt
-   against 14.81 (cb_dc), and the boosters keep 20 mV of saturation margin at ff_hot and 3.5 mV at
+   against 14.81 before and the plan's 13 (cb_dc), and the boosters keep 20 mV of saturation margin at ff_hot and 3.5 mV at
    ss_hot_low (cb_dc at those corners). The margins over the crossings come from the boost bench
    under ``benches/crossings.toml``.
 
@@ -774,7 +774,9 @@ from their mean (the period from the tap 0 rise one ring period after CH1 rises 
 degree leg's edge and CH1's next edge delays the drive against CH1, and the bridge's phase slope of
 0.383 degrees a percent turns the legs' measured 0.148 degree lag (weighted phasor of the three legs
 against CH1's fundamental: -90.214 degrees closed loop, -90.066 open loop at the same frequency)
-into about 0.39 % of lock. The quarters alone predict 0.139 degrees. At tt_cold_nom the same
+into about 0.39 % of lock. The quarters alone predict 0.139 degrees. The phasors and ring periods
+were read from the runs' lock.raw and the open-loop deck's raw file by scratch scripts that are not
+kept in the project; the runs themselves repeat with the commands named here. At tt_cold_nom the same
 figures are -8353 ppm and a 0.195 degree lag. The step is the transfer switches' channel and overlap
 charge left on VC2's 0.5 pF as they open: 1.84, 2.00, 1.71 and 1.84 mV at tt, ss_cold, ff_hot and
 tt_cold_nom in the open-loop detector deck (scripts/openloop.py's deck with VC2 and the legs saved,
@@ -815,3 +817,15 @@ notch's), which the quarter model puts at a 0.043 degree lag, about 0.11 % of lo
 -3956 ppm, is the larger term. The boosters cost 4.35 uA more at tt, and the transistors' supply in
 the lock bench at tt is now 34.45 uW against 29.10, with the routed counter's share still to come
 (pending: power).
+
+Detector deck operating point at one mismatch sample
+----------------------------------------------------
+
+In the CI run of commit f6cabba the detector bench failed at tt sample 3: the open-loop deck's
+operating point failed dynamic and true gmin stepping, and source stepping printed a singular matrix
+at the bridge's series node xbr.sn before it completed, which spicerun treats as a failed run. The
+bridge's series and middle nodes reach dc only through rsil to the buffer input, and only the bridge
+outputs had a nodeset. With all six bridge nodes set to the input level, dynamic gmin stepping
+converged on that sample's det_low_fast.sp (hand run), and the detector current over the last
+drive period moved by 0.03 nA against the source-stepped point. In the CI run of commit b70bf2f all
+eight samples ran.
