@@ -99,7 +99,8 @@ commit b70bf2f, which took 1808 s (30.1 minutes) of wall time and ended SIGNOFF 
 
 The CI run of commit f4b7b0c, which changed documents alone, gave the same figures in 1660 s
 (27.7 minutes) of wall time, with lock runs of 26.5, 26.7 and 21.9 CPU-minutes at tt, ss_cold and
-ff_hot, detector samples of 8.6 to 9.4 and supply runs of 8.2 to 8.6. The CI run of commit 4aeea96, on another host, took 62.7 to 72.9 CPU-minutes for lock runs of the
+ff_hot, detector samples of 8.6 to 9.4 and supply runs of 8.2 to 8.6. The CI run of commit a1fe5e6 (notes and a comment only) gave the same figures in 1775 s (29.6
+minutes), with lock runs of 27.2, 28.5 and 24.0 CPU-minutes. The CI run of commit 4aeea96, on another host, took 62.7 to 72.9 CPU-minutes for lock runs of the
 same length and 4590 s of wall time; on a host that slow the lock runs pass their 43-minute limit
 (pending: cpu).
 
