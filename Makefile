@@ -40,7 +40,7 @@ start-ramp:
 CROSSED_BENCHES := bias_dc cb_dc boost ring_range integrator
 crossed:
 	mkdir -p build
-	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high \
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high,ff_hot_low \
 		--samples 0 --out build/crossed | tee build/crossed.log
 	python3 scripts/crossed_table.py build/crossed.log
 

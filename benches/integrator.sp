@@ -65,7 +65,10 @@ vlk2m lk2m 0 0.02
 vlk2 lk2 lk2a 0
 rlk2 lk2a vc2 1e15
 
-.nodeset v(inp)=0.2 v(inn)=0.2 v(vc1)=0.7 v(vo)=0.7 v(inm)=0.7 v(xdut.x)=0.85 v(xdut.d1)=0.85 v(xdut.tail)=0.4 v(vc2)=0.7
+* levels below the rail as found at the corners; fixed levels left gmin and source stepping without a
+* solution at ss, wcs passives, 125 C and 1.08 V
+.nodeset v(inp)=0.2 v(inn)=0.2 v(vc1)={vdd-0.5} v(vo)={vdd-0.5} v(inm)={vdd-0.5} v(vc2)={vdd-0.5}
++ v(xdut.x)={vdd-0.37} v(xdut.d1)={vdd-0.37} v(xdut.tail)={vdd-0.73}
 
 .control
 * operating point and supply
@@ -85,6 +88,12 @@ let ib_v = v(ibint)
 * y rests at ib through its resistor only in a true dc solution, not after a transient operating point
 let y_ib_mv = 1000 * (v(xdut.y) - v(ibint))
 print idd_ua icb_ua vc1_op rep_v vmid_v tail_v x_v d1_v ib_v y_ib_mv v(vo)
+set dc_solution = 0
+if abs(y_ib_mv) < 1
+  set dc_solution = 1
+else
+  echo "no dc solution: y sits $&y_ib_mv mV from ib, the margin is not taken"
+end
 
 * loop gain
 save v(vc1) v(inm)
@@ -96,8 +105,12 @@ meas ac ugf_hz when loop_db = 0
 meas ac ph_ugf find loop_ph at = ugf_hz
 meas ac a_1k_db find loop_db at = 1k
 meas ac a_fdrv_db find loop_db at = 250k
-let pm_deg = 180 + ph_ugf
-print ugf_hz pm_deg a_1k_db a_fdrv_db
+* a margin taken about a transient operating point is not printed, so that the run fails
+if $dc_solution > 0
+  let pm_deg = 180 + ph_ugf
+  print pm_deg
+end
+print ugf_hz a_1k_db a_fdrv_db
 
 * square current: loop closed, preset off
 save v(vc1) v(rep) v(vo)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BEGIN, END = "<!-- crossed:begin -->", "<!-- crossed:end -->"
-CORNERS = ("ss_hot_low", "ss_hot_high", "ff_cold_low", "ff_cold_high")
+CORNERS = ("ss_hot_low", "ss_hot_high", "ff_cold_low", "ff_cold_high", "ff_hot_low")
 
 
 def rows(text):
