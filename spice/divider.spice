@@ -27,6 +27,13 @@ cwire_c0 c0 vss 2f
 cwire_c0b c0b vss 2f
 cwire_q0 q0 vss 2f
 cwire_q1 q1 vss 2f
+cwire_c8 c8 vss 2f
+cwire_c8b c8b vss 2f
+cwire_legm legm vss 2f
+cwire_leg0 leg0 vss 2f
+cwire_legp legp vss 2f
+cwire_chopb chopb vss 1f
+cwire_chop chop vss 2f
 .ends divider
 
 .subckt divider_inv a y vdd vss wn=0.3u wp=0.6u
@@ -46,6 +53,8 @@ xt d l1 c cb vdd vss divider_tg
 xi l1 qb vdd vss divider_inv wn=0.3u wp=0.6u
 xk qb l1f vdd vss divider_inv wn=0.15u wp=0.15u
 xtf l1f l1 cb c vdd vss divider_tg
+cwire_l1 l1 vss 0.5f
+cwire_l1f l1f vss 0.5f
 .ends divider_latchn
 
 * static master-slave flop, rising edge; keepers hold each latch for the 0.5 us
@@ -59,4 +68,9 @@ xts m2 s1 c cb vdd vss divider_tg
 xis s1 q vdd vss divider_inv wn=0.3u wp=0.6u
 xks q s1f vdd vss divider_inv wn=0.15u wp=0.15u
 xtsf s1f s1 cb c vdd vss divider_tg
+cwire_m1 m1 vss 0.5f
+cwire_m2 m2 vss 0.5f
+cwire_m1f m1f vss 0.5f
+cwire_s1 s1 vss 0.5f
+cwire_s1f s1f vss 0.5f
 .ends divider_dff
