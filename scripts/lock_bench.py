@@ -4,7 +4,8 @@ phases after CH1 and the supply power.
 
 In CI the run ends one full window after lock, with the window set at each corner to hold at least
 230 clk9 counts. With LOCK_RUN=full (make lock) it runs the specification's 300 us, and with LOCK_RUN=crossing (make
-crossings-lock) 120 us at any corner."""
+crossings-lock) 120 us at any corner. LOCK_MAXSTEP (seconds) tightens the transient's 20 ns step limit
+for a run by hand."""
 
 import os
 import resource
@@ -28,6 +29,8 @@ LOCK_BAND = 0.01
 LEG_DEGREES = (50.0, 90.0, 130.0)
 LEG_TOLERANCE = 10.0
 LEG_PERIODS = 4
+# a last entry into the band counts as lock only when the run goes on this long after it
+MIN_STAY_S = 16e-6
 
 
 @dataclass(frozen=True)
@@ -48,6 +51,25 @@ CI_RUNS = {
 FULL_RUN = Run(4.05e-6, 4e-6, 4, 300e-6, 600)
 # make crossings-lock: 32 us windows to 120 us, for a lock within about 85 us of enable
 CROSSING_RUN = Run(2.05e-6, 1e-6, 5, 120e-6, 240)
+MAX_STEP_S = 20e-9
+
+
+def max_step(text):
+    """The transient's step limit: 20 ns, or a tighter one from LOCK_MAXSTEP."""
+    if not text:
+        return MAX_STEP_S
+    try:
+        value = float(text)
+    except ValueError:
+        raise measure.MeasureError(f"LOCK_MAXSTEP={text!r}: not a number of seconds") from None
+    if not 0 < value <= MAX_STEP_S:
+        raise measure.MeasureError(f"LOCK_MAXSTEP={text!r}: only a step above zero and up to 20 ns")
+    return value
+
+
+def lock_held(settled, lock_s, enable_s, end_s):
+    """True when the ring ends the run in the band and has stayed there MIN_STAY_S or more."""
+    return settled and end_s - (enable_s + lock_s) >= MIN_STAY_S
 
 
 def chosen_run(corner, mode):
@@ -62,7 +84,7 @@ def chosen_run(corner, mode):
     return CI_RUNS[corner]
 
 
-def deck(env, vdd, run):
+def deck(env, vdd, run, step_s=MAX_STEP_S):
     """The whole sensor powered up from zero, enable, reference clock and counter pins."""
     tconv = " ".join("hi" if run.tconv >> bit & 1 else "lo" for bit in range(4))
     return "\n".join([
@@ -94,7 +116,7 @@ def deck(env, vdd, run):
         ".option trtol=1",
         ".control", "set num_threads=1",
         # the operating point does not converge with the co-simulated counter, so the run powers up from zero
-        f"tran 2n {run.stop_s:.4e} 0 20n uic",
+        f"tran 2n {run.stop_s:.4e} 0 {step_s:.4e} uic",
         "write lock.raw " + SAVED,
         ".endc", ".end"]) + "\n"
 
@@ -144,6 +166,7 @@ def main():
     env = spicerun.environment()
     folder, vdd = env["folder"], env["vdd"]
     run = chosen_run(env["corner"], os.environ.get("LOCK_RUN", ""))
+    step_s = max_step(os.environ.get("LOCK_MAXSTEP", ""))
     f0 = bridgeac.alone(env, folder, env["temp"])
     if not COSIM.is_file():
         raise measure.MeasureError(f"{COSIM} is not built; run make cosim")
@@ -151,7 +174,7 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(COSIM)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spicerun.run(folder, "lock", deck(env, vdd, run), minutes=run.minutes)
+    spicerun.run(folder, "lock", deck(env, vdd, run, step_s), minutes=run.minutes)
     cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     analyse(folder, vdd, f0, run)
     print(f"cpu_s = {cpu_s:.0f}")
@@ -181,7 +204,8 @@ def analyse(folder, vdd, f0, run):
 
     # ring frequency against four times the centre
     mid, ring = measure.frequency(time, waves["v(xdut.tap0)"], half)
-    lock_s, locked = measure.settle_time(mid, ring, target, LOCK_BAND, run.enable_s)
+    lock_s, settled = measure.settle_time(mid, ring, target, LOCK_BAND, run.enable_s)
+    locked = lock_held(settled, lock_s, run.enable_s, time[-1])
     locked_frequency = measure.mean_frequency(time, waves["v(xdut.tap0)"], half, window_start, window_stop)
 
     # legs against CH1 at the end of the run
@@ -197,6 +221,9 @@ def analyse(folder, vdd, f0, run):
     # an unlocked run prints no lock time, so that the row cannot pass on the run's length
     if locked:
         print(f"lock_us = {lock_s * 1e6:.2f}")
+    elif settled:
+        print(f"note: the ring entered the 1% band for the last time {lock_s * 1e6:.2f} us after EN, less than "
+              f"{MIN_STAY_S * 1e6:.0f} us before the run ended, so no lock time is printed")
     else:
         print("note: the ring is still outside the 1% band at the end of the run, so no lock time is printed")
     print(f"ratio = {locked_frequency / target:.5f}")

@@ -241,6 +241,23 @@ def test_crossing_run_holds_two_windows_at_any_corner():
     assert window_s * 5.4e6 >= 150
 
 
+def test_lock_needs_16_us_in_the_band_before_the_end():
+    assert lock_bench.lock_held(True, 40e-6, 2e-6, 60e-6)
+    assert not lock_bench.lock_held(True, 45e-6, 2e-6, 60e-6)
+    assert not lock_bench.lock_held(False, 10e-6, 2e-6, 60e-6)
+    # the stay counts from the entry after enable, not from the start of the run
+    assert not lock_bench.lock_held(True, 42.5e-6, 2e-6, 60e-6)
+    assert lock_bench.lock_held(True, 41.5e-6, 2e-6, 60e-6)
+
+
+def test_step_limit_is_20_ns_unless_tightened():
+    assert lock_bench.max_step("") == pytest.approx(20e-9)
+    assert lock_bench.max_step("1e-8") == pytest.approx(10e-9)
+    for text in ("4e-8", "0", "-1e-8", "10n", "fast"):
+        with pytest.raises(measure.MeasureError):
+            lock_bench.max_step(text)
+
+
 def test_unknown_corner_or_mode_fails():
     with pytest.raises(measure.MeasureError):
         lock_bench.chosen_run("nokit_corner", "")
