@@ -7,7 +7,7 @@ comma := ,
 IVERILOG ?= iverilog
 YOSYS ?= yosys
 
-.PHONY: all cosim counter lock supply-loop start-ramp crossed crossings crossings-lock noise integrator-margin test check clean
+.PHONY: all cosim nanwatch counter lock supply-loop start-ramp crossed crossings crossings-lock noise integrator-margin test check clean
 
 all: cosim counter
 
@@ -16,6 +16,13 @@ cosim: build/counter_cosim.vvp
 build/counter_cosim.vvp: rtl/counter.sv rtl/counter_cosim.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -s counter_cosim -o $@ $^
+
+# preloaded into a hand run of ngspice to find where newton diverges before a nan stop
+nanwatch: build/nanwatch.so
+
+build/nanwatch.so: scripts/nanwatch.c
+	mkdir -p build
+	$(CC) -O2 -shared -fPIC -o $@ $< -ldl -lm
 
 # synthesis only; the routed counter is not built yet
 counter: build/counter/synth.json
