@@ -1,5 +1,6 @@
-// preloaded into a hand run of ngspice, prints the psp instances whose newton iterates lie beyond
-// NANWATCH_LIMIT volts from NANWATCH_AFTER seconds on, up to the first non-finite one
+// preloaded into a hand run of ngspice, prints from NANWATCH_AFTER seconds on the newton iterations
+// of each time point and the osdi instances evaluated beyond NANWATCH_LIMIT volts or at a non-finite
+// value (NANWATCH_MAX lines from the first non-finite one)
 #define _GNU_SOURCE
 #include <dlfcn.h>
 #include <math.h>
@@ -29,9 +30,15 @@ struct osdi_node {
     _Bool is_flow;
 };
 
-static eval_fn real_eval;
-static uint32_t mapping_offset, num_nodes;
-static struct osdi_node *nodes;
+struct library {
+    eval_fn eval;
+    uint32_t mapping_offset, num_nodes;
+    struct osdi_node *nodes;
+};
+
+#define LIBRARIES 4
+static struct library libraries[LIBRARIES];
+static int library_count;
 static double limit = 3.0, after = 0.0;
 static long max_lines = 40, lines_after;
 static char history[HISTORY][LINE];
@@ -51,8 +58,11 @@ static void flush_history(void)
     fprintf(stderr, "NANWATCH --- first non-finite\n");
 }
 
-static uint32_t watched_eval(void *handle, void *instance, void *model, void *info)
+static uint32_t watched_eval(int index, void *handle, void *instance, void *model, void *info)
 {
+    struct library *library = &libraries[index];
+    uint32_t mapping_offset = library->mapping_offset, num_nodes = library->num_nodes;
+    struct osdi_node *nodes = library->nodes;
     double *solve = *(double **)((char *)info + SIM_INFO_PREV_SOLVE);
     double time = *(double *)((char *)info + SIM_INFO_ABSTIME);
     uint32_t *mapping = (uint32_t *)((char *)instance + mapping_offset);
@@ -63,7 +73,7 @@ static uint32_t watched_eval(void *handle, void *instance, void *model, void *in
         first_instance = instance;
     if (instance == first_instance) {
         if (time != point_time) {
-            if (after > 0 && point_time >= after && !seen_nonfinite)
+            if ((after > 0 && point_time >= after) || seen_nonfinite)
                 fprintf(stderr, "NANWATCH point t=%.12e iterations %ld\n", point_time, point_iteration);
             point_time = time;
             point_iteration = 0;
@@ -79,7 +89,7 @@ static uint32_t watched_eval(void *handle, void *instance, void *model, void *in
         else if (fabs(v) > limit)
             beyond = 1;
     }
-    uint32_t flags = real_eval(handle, instance, model, info);
+    uint32_t flags = library->eval(handle, instance, model, info);
     for (uint32_t i = 0; i < num_nodes; i++) {
         if (nodes[i].resist_residual_off == UINT32_MAX)
             continue;
@@ -111,13 +121,24 @@ static uint32_t watched_eval(void *handle, void *instance, void *model, void *in
     return flags;
 }
 
+#define WRAPPER(n) \
+    static uint32_t watched_eval_##n(void *handle, void *instance, void *model, void *info) \
+    { \
+        return watched_eval(n, handle, instance, model, info); \
+    }
+WRAPPER(0)
+WRAPPER(1)
+WRAPPER(2)
+WRAPPER(3)
+static eval_fn wrappers[LIBRARIES] = {watched_eval_0, watched_eval_1, watched_eval_2, watched_eval_3};
+
 void *dlopen(const char *file, int mode)
 {
     static void *(*real_dlopen)(const char *, int);
     if (!real_dlopen)
         real_dlopen = (void *(*)(const char *, int))dlsym(RTLD_NEXT, "dlopen");
     void *library = real_dlopen(file, mode);
-    if (!library || !file || !strstr(file, "psp103.osdi") || real_eval)
+    if (!library || !file || !strstr(file, ".osdi") || library_count == LIBRARIES)
         return library;
 
     char *setting;
@@ -129,15 +150,17 @@ void *dlopen(const char *file, int mode)
         max_lines = atol(setting);
 
     char *descriptor = dlsym(library, "OSDI_DESCRIPTORS");
+    uint32_t *count = dlsym(library, "OSDI_NUM_DESCRIPTORS");
     void *eval = dlsym(library, "eval_0");
-    if (!descriptor || !eval || *(void **)(descriptor + DESCRIPTOR_EVAL) != eval) {
+    if (!descriptor || !count || *count != 1 || !eval || *(void **)(descriptor + DESCRIPTOR_EVAL) != eval) {
         fprintf(stderr, "NANWATCH: %s does not have the expected descriptor layout\n", file);
         exit(2);
     }
-    num_nodes = *(uint32_t *)(descriptor + DESCRIPTOR_NUM_NODES);
-    nodes = *(struct osdi_node **)(descriptor + DESCRIPTOR_NODES);
-    mapping_offset = *(uint32_t *)(descriptor + DESCRIPTOR_NODE_MAPPING);
-    real_eval = (eval_fn)eval;
+    struct library *watched = &libraries[library_count];
+    watched->num_nodes = *(uint32_t *)(descriptor + DESCRIPTOR_NUM_NODES);
+    watched->nodes = *(struct osdi_node **)(descriptor + DESCRIPTOR_NODES);
+    watched->mapping_offset = *(uint32_t *)(descriptor + DESCRIPTOR_NODE_MAPPING);
+    watched->eval = (eval_fn)eval;
 
     long page = sysconf(_SC_PAGESIZE);
     uintptr_t slot = (uintptr_t)(descriptor + DESCRIPTOR_EVAL);
@@ -145,7 +168,8 @@ void *dlopen(const char *file, int mode)
         perror("NANWATCH: mprotect");
         exit(2);
     }
-    *(void **)slot = (void *)watched_eval;
-    fprintf(stderr, "NANWATCH armed on %s: %u nodes, limit %g V\n", file, num_nodes, limit);
+    *(void **)slot = (void *)wrappers[library_count];
+    library_count++;
+    fprintf(stderr, "NANWATCH armed on %s: %u nodes, limit %g V\n", file, watched->num_nodes, limit);
     return library;
 }
