@@ -722,13 +722,13 @@ With the ring reaching 4 f0, the loop at -40 C still settles below the band, as 
 buffer's input impedance pulls the lock below the bridge's own centre: at tt_cold_high at about
 0.988 of 4 f0 with a wobble of about 0.08 % over 16 us, at ff_cold_high at 0.988 and still falling
 slowly at 120 us, and at ff_cold_low, in the hand run without the counter, at 0.989 (``make
-crossings-lock`` at each crossing on the circuit of commit 0e60772). The other nine crossings have
-not run closed loop.
+crossings-lock`` at each crossing on the circuit of commit 0e60772). The other nine crossings had
+not run closed loop then.
 
 At tt_cold_high the lock bench printed a lock time of 117.27 us, although the loop settles near 0.988
 of 4 f0: the last 2.7 us of the 120 us run lay inside the band, and the lock time takes the last
-entry into the band however soon the run ends after it. A minimum stay in the band is not in the
-measurement yet (pending: crossings_lock).
+entry into the band however soon the run ended after it. The bench now asks for 16 us in the band
+before the run ends (note 'Lock at every crossing').
 
 Lock below the band at -40 C: buffer pull and the notch's transfer step
 -----------------------------------------------------------------------
@@ -805,8 +805,8 @@ CROSSING=ss_cold_high`` on commit c7bae0e) ran to 120 us: the ring settles at 0.
 25.05 us on lies within 1 % of 4 f0.
 With the counter kept and a 10 ns step limit in place of 20 ns (the same lock.sp, its tran line
 alone changed) it also ran to 120 us: 0.99398 over 88 to 120 us, the counter's 457 counts from 67
-to 99 us against 460.0 expected (0.99345), and every period within 1 % from 25.05 us on. Neither
-run finds the node where Newton diverges at 13.34 us with the 20 ns limit.
+to 99 us against 460.0 expected (0.99345), and every period within 1 % from 25.05 us on. Where Newton
+diverges at 13.34 us with the 20 ns limit is in the note 'Newton's divergence behind the NaN stops'.
 
 ss_cold keeps the least margin. Its ring, counted over 4 us windows of tap 0's rising edges in that
 run's lock.raw, rose from 0.99269 at 52 to 56 us to 0.99323 at 64 to 68 us, so the CI window (50 to 66 us) reads it about 0.03 % low while it settles.
@@ -829,3 +829,61 @@ outputs had a nodeset. With all six bridge nodes set to the input level, dynamic
 converged on that sample's det_low_fast.sp (hand run), and the detector current over the last
 drive period moved by 0.03 nA against the source-stepped point. In the CI run of commit b70bf2f all
 eight samples ran.
+
+Integrator bench at the crossed corners
+---------------------------------------
+
+At ss devices, wcs passives, 125 C and 1.08 V the integrator bench's operating point failed dynamic
+gmin stepping and source stepping, and ngspice's transient operating point left the amplifier's
+tail at 9 mV and VC1 344 mV above rep, with y 27 mV from ib, so the loop gain of ``make crossed`` at
+that corner was taken about a point that is not the circuit's (``make crossed`` at commit c7bae0e).
+The fixed nodeset of VC1 at 0.7 V lay 169 mV above rep there. Over the corners rep sits 0.44 to
+0.55 V below the rail, the amplifier's tail 0.63 to 0.84 V and its first stage's outputs 0.29 to
+0.42 V, so the nodesets now sit 0.5, 0.73 and 0.37 V below the rail, and dynamic gmin stepping converges at every corner of ``make crossed`` and at the
+three corners (y within 0.004 mV of ib). The margin there was 76.58 degrees either way. The bench
+now prints no margin when y sits more than 1 mV from ib, so that ``make integrator-margin`` fails on
+a transient operating point.
+
+Newton's divergence behind the NaN stops
+----------------------------------------
+
+``make nanwatch`` builds an eval wrapper for the kit's OSDI libraries. Preloaded into a hand run of
+ngspice (``LD_PRELOAD=build/nanwatch.so``), it prints from NANWATCH_AFTER seconds on the Newton
+iterations of each time point and every instance evaluated at a node voltage beyond NANWATCH_LIMIT
+volts or at a non-finite one.
+
+In the lock.sp of ``make crossings-lock CROSSING=ss_cold_high`` on commit c7bae0e (a 1.36 V limit
+from 13.32 us on), nothing left the rails until the time point at 13.34097 us. At its sixth
+iteration the slave latch of the +40 degree leg's flop (``xdiv.xlegp``) put its storage node at
+-3.9 V while its clock pair stood at 1.64 and 0.37 V, the drivers followed at the twelfth
+iteration, and the iterates reached 10^8 V and then NaN. The same deck with the divider's wire loads
+of commit 78e90cd stopped at 4.55 us instead. There a step of 13.6 ns past the last accepted point
+(4.5508 us) crossed the release logic's edge, Newton put the stack nodes of its hold gate and of the
+ring's start latch (``xint.xrel.xhold``, ``xring.xlan1`` and ``xlan2``) at -3.6 and -2.2 V at its
+fourth iteration while their shared gate stood at 0.70 V, and PSP and the rhigh and rsil resistors
+(r3_cmc) returned NaN from the 56th. ngspice then retried with steps cut eightfold each time, down
+to about 1e-18 s, and every retry began from the NaN iterate (NaN at 432 PSP instances in the first
+iteration of the first retry) and ran its 100 iterations, so the run stopped with 'timestep too
+small'. The
+stop follows from one diverged Newton solve at a logic edge, which ngspice cannot back out of with
+OSDI devices, and where it happens depends on the step history, not on a fault of the circuit.
+
+With a 10 ns step limit a step like that one is not taken. ``LOCK_MAXSTEP=1e-8 make crossings-lock
+CROSSING=ss_cold_high`` on the circuit of commit 78e90cd ran to 120 us and locked at 0.99399 of 4 f0,
+24.48 us after EN, at 26.4 CPU-seconds a simulated microsecond, against 24.9 for ss_cold_low at
+20 ns in a run beside it. The lock bench keeps its 20 ns limit in CI, where no run has stopped at
+the three corners since the notes above, and LOCK_MAXSTEP takes a tighter one for a run by hand.
+
+Lock at every crossing
+----------------------
+
+With the divider's wire loads (commit aafe22a) the lock bench, 120 us at each of the twelve
+crossings (``make crossings-lock CROSSING=NAME``), locks within 1 % of four times the bridge's own
+centre at all of them: 0.99317 to 0.99433 at -40 C with tt and ss devices, 0.99637 and 0.99804 with
+ff devices at -40 C, 0.99657 to 0.99764 at 125 C with tt and ss devices and 1.0014 and 1.0033 with
+ff devices at 125 C, from 24.48 to 69.80 us after EN (the table in the README, ss_cold_high with the
+10 ns limit above). With ff devices at 125 C the ring locks above the bridge's own 4 f0, and
+everywhere else below it. The six 125 C crossings had locked in the same way on the circuit of commit c7bae0e, without the divider's
+wire loads: 0.99662 to 1.0033, 36.4 to 68.53 us after EN. A last entry into the band now counts as
+lock only when the run goes on 16 us or more after it.
+

@@ -401,7 +401,7 @@ that has not been made yet is marked so.
        devices.
      - lock at allowed corners
      - Base a ninth of the supply on rsil; pair tail half of it.
-     - ``make crossings``.
+     - ``make crossings``; ``make crossings-lock`` at the twelve crossings.
    * - 55
      - At -40 C the lock settled 1.1 % below 4 f0: buffer input impedance, and VC2's transfer
        step.
