@@ -137,7 +137,9 @@ def detector_deck(env, vdd, ring, name):
         # newton iterates diverge at divider edges at a looser truncation tolerance
         ".option trtol=1",
         ".control", "set num_threads=1",
-        f"tran 1n {stop:.6e} 0 20n",
+        # with 20 ns newton diverged at a tap-8 edge in the +40 degree leg's flop and the run stopped
+        # (detector bench, tt sample 6, commit 8b7836a); 10 ns costs about 3 % more cpu at ff_hot
+        f"tran 1n {stop:.6e} 0 10n",
         f"write {name}.raw i(vout) i(vib) v(ch) v(vc1) v(rep)",
         ".endc", ".end"]) + "\n"
 
