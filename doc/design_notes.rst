@@ -882,8 +882,9 @@ crossings (``make crossings-lock CROSSING=NAME``), locks within 1 % of four time
 centre at all of them: 0.99317 to 0.99433 at -40 C with tt and ss devices, 0.99637 and 0.99804 with
 ff devices at -40 C, 0.99657 to 0.99764 at 125 C with tt and ss devices and 1.0014 and 1.0033 with
 ff devices at 125 C, from 24.48 to 69.80 us after EN (the table in the README, ss_cold_high with the
-10 ns limit above). With ff devices at 125 C the ring locks above the bridge's own 4 f0, and
-everywhere else below it. The six 125 C crossings had locked in the same way on the circuit of commit c7bae0e, without the divider's
+10 ns limit above), and at typical devices, -40 C and 1.2 V (tt_cold_nom) at 0.99451, 33.69 us
+after EN. With ff devices at 125 C the ring locks above the bridge's own 4 f0, and everywhere else
+below it. The six 125 C crossings had locked in the same way on the circuit of commit c7bae0e, without the divider's
 wire loads: 0.99662 to 1.0033, 36.4 to 68.53 us after EN. A last entry into the band now counts as
 lock only when the run goes on 16 us or more after it.
 
