@@ -42,7 +42,7 @@ With f0 taken from the bridge alone, the whole sensor locks from enable within 1
 bridge's own centre at tt, ss_cold and ff_hot, with the counter under d_cosim, and at every
 crossing of supply and temperature with tt, ss and ff devices (section Crossings). The current buffer's input impedance still
 pulls the buffer-loaded centre 0.14 to 0.40 % below the bridge's own at the three corners
-(loaded_centre, commit c7bae0e), which leaves ss_cold the least margin (0.99294). The integrator is active: a class-AB amplifier holds VC1 at rep, the
+(loaded_centre, commit c7bae0e), which leaves ss_cold the least margin (0.99289). The integrator is active: a class-AB amplifier holds VC1 at rep, the
 replica of the buffer's mirror diode, with the 80 pF from VC1 to its output, and the notch samples
 that output, with a dummy switch on VC2 that takes back the transfer switches' charge. Its preset
 holds until the second notch transfer after ready. The buffer's boosters have current-source loads
@@ -50,25 +50,26 @@ biased from a copy of their own tail, and a tail that does not follow the rail.
 
 | Corner | Lock, us after EN (EN 2 us after the rail steps up from zero) | Ring over 4 f0 of the bridge alone | Code ratio | Legs after CH1, degrees | VC1, V | Supply, uW | CPU-s a simulated us |
 |---|---|---|---|---|---|---|---|
-| tt | 44.23 | 0.99650 | 0.99527 | 50.08, 90.07, 130.06 | 0.702 | 34.45 | 17.2 |
-| ss_cold | 32.33 | 0.99294 | 0.99558 | 50.15, 90.12, 130.09 | 0.541 | 26.20 | 25.6 |
-| ff_hot | 68.53 | 0.99922 | 0.99829 | 50.21, 90.29, 130.34 | 0.846 | 60.52 | 11.2 |
+| tt | 42.16 | 0.99645 | 0.99875 | 50.08, 90.07, 130.06 | 0.702 | 34.50 | 14.7 |
+| ss_cold | 33.66 | 0.99289 | 0.99123 | 50.14, 90.11, 130.09 | 0.541 | 26.24 | 21.9 |
+| ff_hot | 65.93 | 0.99927 | 1.00111 | 50.21, 90.28, 130.33 | 0.846 | 60.61 | 9.4 |
 
-These come from `signoff sim signoff/kitwienfll.toml lock --corner CORNER --samples 0` on the
-circuit of commit c7bae0e (runs of 100, 68 and 133 us; the ring over 4 f0 is the mean over the
+These come from the lock bench in the CI run of commit 1cf0eec on a fresh clone (runs of 100, 68 and 133 us; the ring over 4 f0 is the mean over the
 counter's last full window, and the code ratio is that window's count against 36 f0 times the
 window, which resolves one count in 229 to 355). f0 is the centre of the bridge alone, its legs
 driven in phase into a virtual ground, from its AC run at the same corner. At ss_cold the ring is
 still rising by about 0.05 % through the last window (design notes). Lock from EN raised on a
-settled rail has not run on this circuit, nor has the 300 us run of `make lock`. The CI run of commit
-b70bf2f gave the same lock figures; the CPU column is that run's.
+settled rail has not run on this circuit, nor has the 300 us run of `make lock`. `signoff sim
+signoff/kitwienfll.toml lock --corner CORNER --samples 0` on the circuit of commit 78e90cd gave the
+same figures.
 
 The supply row is not met yet. The supply bench in CI finds the open-loop detector's zero at each
 supply end and prints it (openloop_delta_c), and prints no locked frequency, because the closed loop
-from that zero does not settle within a CI run (pending: supply). The open-loop zero moves -0.177,
--0.255 and -0.090 C between 1.08 and 1.32 V at tt, ss_cold and ff_hot, and the eight mismatch samples
-of the detector bench at tt move -0.039 to -0.435 C, two of them beyond 0.25 C (CI run of commit
-b70bf2f), against -0.243, -0.329, -0.101 and -0.23 to -0.67 C on the boosters before (CI run of
+from that zero does not settle within a CI run (pending: supply). The open-loop zero moves -0.182,
+-0.298 and -0.093 C between 1.08 and 1.32 V at tt, ss_cold and ff_hot, and the eight mismatch samples
+of the detector bench at tt move -0.042 to -0.429 C, two of them beyond 0.25 C (CI run of commit
+1cf0eec, with the divider's wire loads and a 10 ns step limit in the open-loop decks), against
+-0.177, -0.255, -0.090 and -0.039 to -0.435 C before them (CI run of commit b70bf2f) and -0.243, -0.329, -0.101 and -0.23 to -0.67 C on the boosters before (CI run of
 commit 4aeea96). The buffer-loaded bridge centre moves +190,
 +322 and +165 ppm over the rail at the three corners (`signoff sim signoff/kitwienfll.toml
 loaded_centre --corner tt,ss_cold,ff_hot --samples 0` on the circuit of commit c7bae0e), against +332,
@@ -76,43 +77,47 @@ loaded_centre --corner tt,ss_cold,ff_hot --samples 0` on the circuit of commit c
 the crossed ones (bias_dc, helper runs on the cell of commit 483cc72).
 
 boost_pm and resolution hold with the boosters of commit c7bae0e: 58.7, 58.9 and 60.4 degrees at tt,
-ss_cold and ff_hot and 2.85, 3.07 and 2.69 mK (CI run of commit b70bf2f), and 58.1 degrees or more at
+ss_cold and ff_hot and 2.85, 3.07 and 2.69 mK (CI runs of commits b70bf2f and 1cf0eec), and 58.1 degrees or more at
 the twelve crossings and tt_cold_nom (`signoff sim` of the boost bench under benches/crossings.toml),
 against 76.4 to 77.6 degrees and 3.07 to 3.53 mK on the boosters before (CI run of commit 4aeea96).
 The integrator amplifier's loop has 73.5 to 74.4 degrees of margin at the three corners (`make
-integrator-margin` in the CI run of commit b70bf2f). The start bench's short cases settle within 4.93 us at tt and 4.31 us at ss_cold (same run); at ff_hot the ring
+integrator-margin` in the CI run of commit 1cf0eec). The start bench's short cases settle within 4.93 us at tt and 4.31 us at ss_cold (same run); at ff_hot the ring
 enters its band less than 2 us before the end of the zero-current start and the 10 us ramp, because
 the ring's new base comes up slowly, so the bench prints no figure there; the 1 ms ramp runs under
 `make start-ramp` (pending: start).
 
 Each CI bench's CPU, single-threaded, with eight runs sharing the machine, from the CI run of
-commit b70bf2f, which took 1808 s (30.1 minutes) of wall time and ended SIGNOFF OPEN:
+commit 1cf0eec, which took 1575 s (26.3 minutes) of wall time and ended SIGNOFF OPEN:
 
 | Bench | CPU-minutes a run | Runs in CI |
 |---|---|---|
-| lock | 28.6 at tt (17.2 a simulated us), 29.0 at ss_cold (25.6), 24.9 at ff_hot (11.2) | 3 |
-| detector | 9.3 to 10.6 (samples 1 to 8) | 8 (mismatch samples at tt) |
-| supply, open loop only | 8.3 to 8.7 | 3 |
+| lock | 24.5 at tt (14.7 a simulated us), 24.9 at ss_cold (21.9), 20.7 at ff_hot (9.4) | 3 |
+| detector | 8.6 to 9.1 (samples 1 to 8) | 8 (mismatch samples at tt) |
+| supply, open loop only | 7.7 to 8.0 | 3 |
 | start, short cases | 4.4 at tt, 5.8 at ss_cold, 3.0 at ff_hot (ngspice's rusage, summed over the cases) | 3 |
 | integrator (make integrator-margin) | about 1.5 (4.4 CPU-minutes for the three corners in a hand run of `make integrator-margin` at commit fcb96ad) | 3 |
 | noise, boost | not timed; neither prints its CPU | 3 each |
 
-The CI run of commit f4b7b0c, which changed documents alone, gave the same figures in 1660 s
+The CI run of commit 8b7836a, one commit earlier, took 1620 s with lock runs of 25.6, 26.1 and 22.2
+CPU-minutes; its detector deck at tt sample 6 stopped with 'timestep too small' at the 20 ns step
+limit that the open-loop decks then had (design notes). On the boosters of commit c7bae0e the CI run
+of commit b70bf2f took 1808 s with lock runs of 28.6, 29.0 and 24.9 CPU-minutes, and the CI run of
+commit f4b7b0c, which changed documents alone, gave the same figures in 1660 s
 (27.7 minutes) of wall time, with lock runs of 26.5, 26.7 and 21.9 CPU-minutes at tt, ss_cold and
 ff_hot, detector samples of 8.6 to 9.4 and supply runs of 8.2 to 8.6. The CI run of commit a1fe5e6 (notes and a comment only) gave the same figures in 1775 s (29.6
 minutes), with lock runs of 27.2, 28.5 and 24.0 CPU-minutes. The CI run of commit 4aeea96, on another host, took 62.7 to 72.9 CPU-minutes for lock runs of the
-same length and 4590 s of wall time; on a host that slow the lock runs pass their 43-minute limit
+same length and 4590 s of wall time; on a host that slow the lock runs pass their 38-minute limit
 (pending: cpu).
 
 <!-- results:begin -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Open because |
 |---|---|---|---|---|---|---|---|---|
-| code_tt | at least 0.99, at most 1.01 | 0.99527 |  | tt | 0.99527 | 0.99527 | met on the schematic |  |
-| code | at least 0.99, at most 1.01 | 0.99527 |  | tt | 0.99527 | 0.99829 | met on the schematic |  |
-| lock_ratio | at least 0.99, at most 1.01 | 0.99294 |  | ss_cold | 0.99294 | 0.99922 | met on the schematic |  |
-| lock_time | at most 250 | 68.53 | us | ff_hot | 32.33 | 68.53 | met on the schematic |  |
-| supply | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | the supply bench in CI prints only the open-loop detector's zero at each supply end: openloop_delta_c -0.177 C at tt, -0.255 C at ss_cold and -0.090 C at ff_hot (the CI run of commit b70bf2f on a fresh clone, 8.3 to 8.7 CPU-minutes each; -0.243, -0.329 and -0.101 C at commit 4aeea96 before the boosters' triple tails, -0.40, -0.61 and -0.17 C at commit 01cc0c3), because the closed loop from that zero does not settle within a CI run's budget: started from .ic, the bridge's own start kicked VC2 about 30 mV and the ring to +24 % at tt, and a 30 us end gave a fitted time constant of 29.6 us, longer than its record (signoff sim of the supply bench at tt, commit d05a19d); the closed loop runs under make supply-loop, 60 us an end, and has not run to the end; the buffer-loaded centre still moves +190 ppm at tt (pending: loaded_centre) and the supply terms are not measured one at a time |
-| supply_mismatch | at least -0.25, at most 0.25 | -0.4352 | C | tt sample 4 | -0.4352 | -0.039 | missed on the schematic | the eight samples at tt move -0.239, -0.121, -0.320, -0.435, -0.192, -0.185, -0.200 and -0.039 C between supply ends, two of them beyond 0.25 C (the CI run of commit b70bf2f on a fresh clone, 9.3 to 10.6 CPU-minutes each), against -0.23 to -0.67 C at commit 4aeea96 before the boosters' triple tails; these are the open-loop detector's zeros, the buffer-loaded centre still moves (pending: loaded_centre) and the supply terms are not done yet |
+| code_tt | at least 0.99, at most 1.01 | 0.99875 |  | tt | 0.99875 | 0.99875 | met on the schematic |  |
+| code | at least 0.99, at most 1.01 | 0.99123 |  | ss_cold | 0.99123 | 1.0011 | met on the schematic |  |
+| lock_ratio | at least 0.99, at most 1.01 | 0.99289 |  | ss_cold | 0.99289 | 0.99927 | met on the schematic |  |
+| lock_time | at most 250 | 65.93 | us | ff_hot | 33.66 | 65.93 | met on the schematic |  |
+| supply | at least -0.25, at most 0.25 |  | C |  |  |  | not measured | the supply bench in CI prints only the open-loop detector's zero at each supply end: openloop_delta_c -0.182 C at tt, -0.298 C at ss_cold and -0.093 C at ff_hot (the CI run of commit 1cf0eec on a fresh clone, 7.7 to 8.0 CPU-minutes each; -0.177, -0.255 and -0.090 C at commit b70bf2f before the divider's wire loads and the open-loop decks' 10 ns step limit, -0.243, -0.329 and -0.101 C at commit 4aeea96 before the boosters' triple tails, -0.40, -0.61 and -0.17 C at commit 01cc0c3), because the closed loop from that zero does not settle within a CI run's budget: started from .ic, the bridge's own start kicked VC2 about 30 mV and the ring to +24 % at tt, and a 30 us end gave a fitted time constant of 29.6 us, longer than its record (signoff sim of the supply bench at tt, commit d05a19d); the closed loop runs under make supply-loop, 60 us an end, and has not run to the end; the buffer-loaded centre still moves +190 ppm at tt (pending: loaded_centre) and the supply terms are not measured one at a time |
+| supply_mismatch | at least -0.25, at most 0.25 | -0.429 | C | tt sample 4 | -0.429 | -0.0418 | missed on the schematic | the eight samples at tt move -0.238, -0.124, -0.315, -0.429, -0.189, -0.194, -0.206 and -0.042 C between supply ends, two of them beyond 0.25 C (the CI run of commit 1cf0eec on a fresh clone, 8.6 to 9.1 CPU-minutes each), against -0.039 to -0.435 C at commit b70bf2f and -0.23 to -0.67 C at commit 4aeea96 before the boosters' triple tails; these are the open-loop detector's zeros, the buffer-loaded centre still moves (pending: loaded_centre) and the supply terms are not done yet |
 | boost_pm | at least 55 | 58.741 | deg | tt | 58.741 | 60.447 | met on the schematic |  |
 | fll_pm | at least 60 |  | deg |  |  |  | not measured | not built: the loop bench that feeds block gains into the linearised model does not exist yet |
 | model_agree | at most 0.2 |  | % |  |  |  | not measured | not built: the real-number SystemVerilog model and its bench do not exist yet |
@@ -120,7 +125,7 @@ same length and 4590 s of wall time; on a host that slow the lock runs pass thei
 | resolution_stretch | at most 3 | 3.0676 | mK | ss_cold temp=27 | 2.6926 | 3.0676 | missed on the schematic (stretch) |  |
 | inaccuracy | at most 0.5 |  | C |  |  |  | not measured | not built: the trim bench and the model it runs do not exist yet |
 | inaccuracy_stretch | at most 0.2 |  | C |  |  |  | not measured (stretch) |  |
-| power | at most 40 |  | uW |  |  |  | not measured | the counter is not routed yet, so the lock bench prints the transistors' supply power (supply_uw) but no power_uw with the routed counter's share; supply_uw is 34.45 uW at tt, 5.55 uW below the row's 40 uW for the counter (signoff sim signoff/kitwienfll.toml lock --corner tt --samples 0 on the circuit of commit c7bae0e, 29.10 uW before them) |
+| power | at most 40 |  | uW |  |  |  | not measured | the counter is not routed yet, so the lock bench prints the transistors' supply power (supply_uw) but no power_uw with the routed counter's share; supply_uw is 34.50 uW at tt, 5.50 uW below the row's 40 uW for the counter (the CI run of commit 1cf0eec; 29.10 uW before the boosters of commit c7bae0e) |
 | start | at most 50 |  | us |  |  |  | not measured | the row's figure (settle_us) needs the 1 ms ramp, whose ring runs about 300 us from the rail trip (about 82 CPU-minutes at tt, a helper's estimate from a run stopped at 725 us), so that case has its own bench under make start-ramp, which has not run to its end; the start bench in CI runs the enable step, the zero-current start, the 10 us ramp and the 1.03 V rail and prints their worst as short_settle_us: 4.93 us at tt and 4.31 at ss_cold (the CI run of commit 4aeea96 on a fresh clone, 658 and 854 CPU-seconds), against 3.77 and 3.80 before the ring's base was reworked; at ff_hot the zero-current start and the 10 us ramp fail the bench's own check, because the ring enters its 10 % band less than 2 us before the end of those cases (10.5 and 17 us): its new base comes up slowly, so the ring runs at 0.44 of its reference 5 us into the zero-current start and at 0.95 after 6 us (same run, 422 CPU-seconds); its notch is parked, so the integrator's preset holds throughout and the bench does not show the release; its settled-supply operating point converged only by ngspice's transient fallback (signoff's note in that run); a ready that waits for the rail to stop rising is not built |
 | logic_bench | at most 0 |  |  |  |  |  | not measured | not built: the self-checking bench around the model does not exist yet |
 | logic_reset | at most 0 |  |  |  |  |  | not measured | not built: the Icarus reset test does not exist yet |
@@ -128,8 +133,8 @@ same length and 4590 s of wall time; on a host that slow the lock runs pass thei
 | flow_hold | at least 0 |  | ns |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 | flow_violations | at most 0 |  |  |  |  |  | not measured | not built: the counter has not been through the stock OpenROAD flow yet |
 
-Table of the `signoff run` that ended on 2026-12-22 21:12 UTC at commit b70bf2f, copied by scripts/results_table.py with each open row's reason from signoff/pending.
-That run was part of .ci/run on a fresh clone, which took 1808 s (30 minutes) of wall time on 8 cores.
+Table of the `signoff run` that ended on 2026-12-23 02:23 UTC at commit 1cf0eec, copied by scripts/results_table.py with each open row's reason from signoff/pending.
+That run was part of .ci/run on a fresh clone, which took 1575 s (26 minutes) of wall time on 8 cores.
 <!-- results:end -->
 
 ## Use
