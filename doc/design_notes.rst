@@ -874,6 +874,14 @@ CROSSING=ss_cold_high`` on the circuit of commit 78e90cd ran to 120 us and locke
 20 ns in a run beside it. The lock bench keeps its 20 ns limit in CI, where no run has stopped at
 the three corners since the notes above, and LOCK_MAXSTEP takes a tighter one for a run by hand.
 
+The same stop reached CI once the divider had its wire loads: in the CI run of commit 8b7836a the
+detector bench's open-loop deck at tt sample 6 stopped at 8.9 us. ``make nanwatch`` on that
+det_low_fast.sp shows Newton diverging at the seventh iteration of a 6.2 ns step in which tap 8 fell
+and the +40 degree leg's flop switched, at the same flop as at 13.34 us above. With a 10 ns step
+limit the deck ran to its end in 111 CPU-seconds, and a deck of the supply bench at ff_hot took 114
+against 111 at 20 ns (hand runs of the decks of that CI run), so the open-loop decks now use 10 ns
+(commit f093b59), and the CI run of commit 1cf0eec ran all eight samples.
+
 Lock at every crossing
 ----------------------
 

@@ -98,7 +98,11 @@ commit 1cf0eec, which took 1575 s (26.3 minutes) of wall time and ended SIGNOFF 
 | integrator (make integrator-margin) | about 1.5 (4.4 CPU-minutes for the three corners in a hand run of `make integrator-margin` at commit fcb96ad) | 3 |
 | noise, boost | not timed; neither prints its CPU | 3 each |
 
-The CI run of commit 8b7836a, one commit earlier, took 1620 s with lock runs of 25.6, 26.1 and 22.2
+The CI run of commit 3beb929 (documents and bench minutes only) gave the same lock figures in
+1938 s (32.3 minutes) of wall time, with lock runs of 31.4, 31.3 and 27.1 CPU-minutes at tt, ss_cold
+and ff_hot (18.8, 27.6 and 12.2 a simulated us), detector samples of 9.9 to 11.4 and supply runs of
+8.9 to 9.3, 22 to 31 % more CPU than the run of commit 1cf0eec on the same host, and within the new
+limits. The CI run of commit 8b7836a took 1620 s with lock runs of 25.6, 26.1 and 22.2
 CPU-minutes; its detector deck at tt sample 6 stopped with 'timestep too small' at the 20 ns step
 limit that the open-loop decks then had (design notes). On the boosters of commit c7bae0e the CI run
 of commit b70bf2f took 1808 s with lock runs of 28.6, 29.0 and 24.9 CPU-minutes, and the CI run of
